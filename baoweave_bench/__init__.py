@@ -1,0 +1,1 @@
+"""Measurements that the Baoweave benches run on ngspice's output."""

@@ -1,0 +1,65 @@
+"""Conversion gain, I/Q balance and input match from the gain bench."""
+
+import math
+import sys
+
+from .run import main, table
+from .tone import column, phase_deg, tone, wrap_deg
+
+F_IF = 10e6
+F_RF = 925e6
+SETTLE = 80e-9
+RF_PERIODS = 185
+
+
+def differential(data, plus, minus):
+    return column(data, f"v({plus})") - column(data, f"v({minus})")
+
+
+def if_tones(data, periods=2):
+    time = column(data, "time")
+    i_out = tone(time, differential(data, "out_ip", "out_in"), F_IF, SETTLE, periods)
+    q_out = tone(time, differential(data, "out_qp", "out_qn"), F_IF, SETTLE, periods)
+    return i_out, q_out
+
+
+def input_impedance(data, path, rf_periods=RF_PERIODS):
+    """Impedance at the antenna pin, from the pin voltage and the current in the 50 ohm source."""
+    time = column(data, "time")
+    pin = tone(time, column(data, f"v(rf{path})"), F_RF, SETTLE, rf_periods)
+    source = tone(time, column(data, f"v(src{path})"), F_RF, SETTLE, rf_periods)
+    current = (source - pin) / 50.0
+    return pin / current, abs(source)
+
+
+def return_loss_db(impedance):
+    reflection = abs((impedance - 50.0) / (impedance + 50.0))
+    return -20 * math.log10(reflection)
+
+
+def gain_figures(data):
+    i_out, q_out = if_tones(data)
+    figures = {}
+    emf = []
+    for path in (1, 2):
+        impedance, source = input_impedance(data, path)
+        emf.append(source)
+        figures[f"zin{path}_re_ohm"] = impedance.real
+        figures[f"zin{path}_im_ohm"] = impedance.imag
+        figures[f"return_loss{path}_db"] = return_loss_db(impedance)
+    matched_input = sum(emf) / len(emf) / 2
+    figures["gain_db"] = 20 * math.log10(abs(i_out) / matched_input)
+    figures["gain_q_db"] = 20 * math.log10(abs(q_out) / matched_input)
+    figures["iq_gain_error_db"] = abs(20 * math.log10(abs(q_out) / abs(i_out)))
+    figures["q_lead_deg"] = wrap_deg(phase_deg(q_out) - phase_deg(i_out))
+    figures["iq_phase_error_deg"] = abs(figures["q_lead_deg"] - 90.0)
+    figures["return_loss_db"] = min(figures["return_loss1_db"], figures["return_loss2_db"])
+    return figures
+
+
+def measure():
+    return gain_figures(table("gain.dat"))
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))

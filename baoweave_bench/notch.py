@@ -1,0 +1,31 @@
+"""Notch depth on I and Q: the model's code pair against both paths at the first path's code."""
+
+import math
+import sys
+
+from .gain import if_tones, input_impedance, return_loss_db
+from .run import main, table
+
+
+def notch_figures(reference, notched):
+    ref_i, ref_q = if_tones(reference)
+    notch_i, notch_q = if_tones(notched)
+    figures = {
+        "depth_i_db": 20 * math.log10(abs(ref_i) / abs(notch_i)),
+        "depth_q_db": 20 * math.log10(abs(ref_q) / abs(notch_q)),
+    }
+    figures["depth_db"] = min(figures["depth_i_db"], figures["depth_q_db"])
+    for path in (1, 2):
+        impedance, _ = input_impedance(notched, path)
+        figures[f"notch_return_loss{path}_db"] = return_loss_db(impedance)
+    figures["notch_return_loss_db"] = min(figures["notch_return_loss1_db"],
+                                          figures["notch_return_loss2_db"])
+    return figures
+
+
+def measure():
+    return notch_figures(table("reference.dat"), table("notch.dat"))
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))

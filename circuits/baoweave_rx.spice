@@ -1,0 +1,48 @@
+* baoweave_rx: two-element receive front end with current-domain blocker cancellation
+
+.subckt baoweave_rx rf1 rf2 clk_i clk_q out_ip out_in out_qp out_qn
++ p1_q0 p1_q1 p1_q2 p1_q3 p1_q4 p1_q5 p1_q6 p1_q7
++ p2_q0 p2_q1 p2_q2 p2_q3 p2_q4 p2_q5 p2_q6 p2_q7
++ p1_park0 p1_park1 p1_park2 p1_park3 p2_park0 p2_park1 p2_park2 p2_park3
++ rsel0 rsel1 rsel2 csel0 csel1 csel2 walk vdd vss
+
+* bias and clocks
+XBIAS vbp_lnta vbp_tia vbp_park vdd vss bias_gen
+XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd vss lo_gen
+
+* path 1, the array that is drawn
+XA1 rf1 lo0 lo1 lo2 lo3
++ p1s1_b0 p1s1_b1 p1s1_b2 p1s1_b3 p1s2_b0 p1s2_b1 p1s2_b2 p1s2_b3
++ p1s4_b0 p1s4_b1 p1s4_b2 p1s4_b3 p1s8_b0 p1s8_b1 p1s8_b2 p1s8_b3 vbp_lnta vdd vss slice_array
+XP1 p1s1_b0 p1s1_b1 p1s1_b2 p1s1_b3 p1s2_b0 p1s2_b1 p1s2_b2 p1s2_b3
++ p1s4_b0 p1s4_b1 p1s4_b2 p1s4_b3 p1s8_b0 p1s8_b1 p1s8_b2 p1s8_b3
++ ip qp in qn park p1_q0 p1_q1 p1_q2 p1_q3 p1_q4 p1_q5 p1_q6 p1_q7
++ p1_park0 p1_park1 p1_park2 p1_park3 vdd vss rx_path
+
+* path 2, schematic with estimated wiring
+XA2 rf2 lo0 lo1 lo2 lo3
++ p2s1_b0 p2s1_b1 p2s1_b2 p2s1_b3 p2s2_b0 p2s2_b1 p2s2_b2 p2s2_b3
++ p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3 vbp_lnta vdd vss slice_array_p2
+XP2 p2s1_b0 p2s1_b1 p2s1_b2 p2s1_b3 p2s2_b0 p2s2_b1 p2s2_b2 p2s2_b3
++ p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3
++ ip qp in qn park p2_q0 p2_q1 p2_q2 p2_q3 p2_q4 p2_q5 p2_q6 p2_q7
++ p2_park0 p2_park1 p2_park2 p2_park3 vdd vss rx_path
+
+* summing nodes and TIA
+XTI ip in out_ip out_in rsel0 rsel1 rsel2 csel0 csel1 csel2 walk vbp_tia vdd vss tia
+XTQ qp qn out_qp out_qn rsel0 rsel1 rsel2 csel0 csel1 csel2 walk vbp_tia vdd vss tia
+XPARK park vbp_park vdd vss park_bias
+
+* estimated wiring
+CWLO0 lo0 vss 60f
+CWLO1 lo1 vss 60f
+CWLO2 lo2 vss 60f
+CWLO3 lo3 vss 60f
+CWIP ip vss 80f
+CWIN in vss 80f
+CWQP qp vss 80f
+CWQN qn vss 80f
+CWPK park vss 60f
+CWRF1 rf1 vss 150f
+CWRF2 rf2 vss 150f
+.ends baoweave_rx
