@@ -24,8 +24,9 @@ print all > noise_rf.txt
 * RF capacitors scaled for the baseband runs
 foreach path xa1 xa2
   foreach cap xcin xcd xu1.xcc xu2.xcc xu3.xcc xu4.xcc xu5.xcc xu6.xcc xu7.xcc xu8.xcc xu9.xcc xu10.xcc xu11.xcc xu12.xcc xu13.xcc xu14.xcc xu15.xcc
-    let value = @c.xdut.$path.$cap.c1[capacitance]
-    alter @c.xdut.$path.$cap.c1[capacitance] = value*92.5
+    set capacitor = @c.xdut.{$path}.{$cap}.c1[capacitance]
+    let value = $capacitor
+    alter $capacitor = value*92.5
   end
 end
 

@@ -14,10 +14,11 @@ VS2 src2 0 dc 0 ac 1 sin(0 {vs} {f_rf} 0 0 {rf2_phase})
 RS2 src2 rf2 50
 
 * quadrature clocks, 50 ps edges through 50 ohm, clk_q a quarter period late
-* Their dc values hold the mixer in phase 0 for .op, .ac and .noise.
-VCI ci 0 dc {vdd} pulse(0 {vdd*clocks} 0 50p 50p {t_lo/2-50p} {t_lo})
+* Their dc values hold the mixer in phase 0 for .op, .ac and .noise. Held clocks start a second
+* late, because edges of zero height would still cut every time step to a quarter LO period.
+VCI ci 0 dc {vdd} pulse(0 {vdd} {clocks > 0.5 ? 0 : 1} 50p 50p {t_lo/2-50p} {t_lo})
 RCI ci clk_i 50
-VCQ cq 0 dc 0 pulse(0 {vdd*clocks} {t_lo/4} 50p 50p {t_lo/2-50p} {t_lo})
+VCQ cq 0 dc 0 pulse(0 {vdd} {clocks > 0.5 ? t_lo/4 : 1} 50p 50p {t_lo/2-50p} {t_lo})
 RCQ cq clk_q 50
 
 * static pins

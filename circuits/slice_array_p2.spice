@@ -1,4 +1,4 @@
-* slice_array_p2: path 2 copy of slice_array, kept as schematic with estimated wiring
+* slice_array_p2: path 2 copy of slice_array, generated from slice_array.spice by make; do not edit
 
 .subckt slice_unit_p2 in lo0 lo1 lo2 lo3 b0 b1 b2 b3 vddv vss
 * inverter LNTA
