@@ -6,7 +6,7 @@ BENCH ?= notch
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test notch sim signoff codes circuits
+.PHONY: all test notch sim signoff codes circuits notch-mismatch
 
 all: circuits test
 
@@ -25,6 +25,15 @@ sim: circuits
 # the whole sign-off, every configuration
 signoff: circuits
 	$(SIGNOFF) run $(CONFIG)
+
+# notch with fixed-seed mismatch at the extreme corners, about two CPU hours, recorded in doc/records
+notch-mismatch: circuits
+	mkdir -p doc/records
+	status=0; : > doc/records/notch_mismatch.txt; \
+	for corner in ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) notch --corner $$corner --samples 4 \
+	    --out build/signoff/notch_mismatch_$$corner >> doc/records/notch_mismatch.txt 2>&1 || status=1; \
+	done; cat doc/records/notch_mismatch.txt; exit $$status
 
 # notch code pair from the model's search
 codes:

@@ -29,6 +29,52 @@ wide against an 8 µm LVT NMOS, needs 1.37 V at tt and about 1.57 V at ss and -2
 therefore leaves saturation at ss_cold, where the array current is set by the inverters themselves.
 Wider devices lower that voltage only slowly and add input capacitance.
 
+TIA
+---
+
+- The input impedance stayed near 185 to 200 Ω at rsel = 7 however wide the pair was made. The
+  LVT PMOS at L = 0.5 µm, with its drain at its gate voltage, has an intrinsic gain of only about 21,
+  so the loop gain was about 40. Cross-coupled copies of the pair at a hundredth of its width now
+  cancel about a third of the differential output conductance and lift the loop gain to about 60
+  (138 Ω at tt). Their latch margin is about three times their width. At ff_hot the impedance is
+  still 205 Ω, over the 170 Ω of the gain budget, which the gain rows absorb.
+- Single-ended AC drive read the input impedance 15 % low, because the shared header couples the
+  halves. The ``tia_zin`` bench drives differentially.
+- With a narrow PMOS the pair starved at ss_cold with ``walk`` high (4.3 mA against about 5.3 mA).
+  A 1200 µm PMOS leaves the header 0.25 V there.
+- Without the fixed 0.2 pF of Cf the one-unit step at code 0 overshot by 15 % at ss_cold. With it,
+  the worst case of ``tia_step`` is 8.2 % at ss_cold.
+- The transimpedance at 10 MHz is 6.98 kΩ at tt, not 7.5 kΩ, because the fixed Cf and the Miller
+  capacitance of the wide pair add to about 0.7 pF across Rf.
+
+Bias generator
+--------------
+
+- With standard PMOS in the core mirror the core gate sat at 0.24 V at ss_cold, which left the
+  large NMOS no drain room. The core mirror is LVT at L = 4 µm.
+- The header current moved 40 %/V with the supply because the core NMOS output resistance is poor
+  in moderate inversion. Standard NMOS at L = 2 µm brought it to 23 %/V at tt. A cascoded core would
+  do better but has no room under the line sinks at ss_cold.
+- Ripple at 10 MHz reached the sink gates through the core and the sinks' drain capacitance (45 to
+  68 %/V). An RC filter on each sink gate and 3.2 pF from each line to vdd brought it to 18 to 40 %/V.
+- Standard devices in the start-up branch started the reference only at about 1.45 V of supply.
+  LVT pull-up and kick devices start it near 1 V.
+- The 50 µA sink slews the LNTA line's 140 header gates and its MIM by about 1.25 V, which takes
+  about 250 ns and sets the receiver's start-up time (525 to 700 ns after the ramp).
+
+LO generator
+------------
+
+- A pass gate placed in the second stage drove the NAND inputs with slow edges at ss_cold, and the
+  phase widths spread from 179 to 279 ps. The pass gate now sits in the first stage, where it only
+  drives an inverter.
+- The true path rose about 9 ps slower than it fell, so lo0 and lo1 came out narrower than lo2 and
+  lo3. Resizing the first stage brought the spread to 2 to 5 ps.
+- With small drivers the PMOS delay set the rising edge, and the gap grew from 16 ps at tt to 45 ps
+  at ss_cold. A larger driver PMOS and a stronger NAND pull-up put that delay on both edges.
+- The bench measures the gaps at vdd/2, which flatters ss_cold: the mixer switches turn on nearer
+  1 V there. The receiver's gain bench shows the real loss.
+
 Netlists and decks
 ------------------
 

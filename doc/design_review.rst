@@ -86,3 +86,49 @@ Plan review
      - minor
      - True and complement paths of equal depth, non-overlap set in the final drivers.
      - ``lo_phases`` prints the four widths and the smallest gap at each corner.
+
+Later cases
+-----------
+
+A second reading of the plan found the cases below. Each was checked against the circuit with the
+shortest run that shows it, and each that held is kept here with the project's own row or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Slice-walk mode raised only ``walk`` and left the R code at the pins. At rsel = 7 the
+       summing node stays near 170 Ω, and the 8-unit ratio would miss by about 19 %, while a
+       walk bench that sets rsel = 0 itself passes.
+     - serious
+     - ``walk`` forces the effective R code to 0 inside ``tia``, whatever the pins hold.
+     - ``walk`` runs with the R code pins at 7. ``tia_zin`` prints ``zin_walk_ohm`` with rsel = 7 on
+       the pins (24 Ω at tt).
+   * - 12
+     - No figure compared Q with I, so swapped Q wires, which conjugate I + jQ and select the image,
+       would pass every row.
+     - serious
+     - The gain bench measures the Q lead and the Q to I gain ratio. The notch bench reports the
+       lower of the I and Q depths.
+     - Project rows ``quadrature_phase`` (5° at most) and ``quadrature_balance`` (0.5 dB at most)
+       on ``gain``; ``notch.depth_db`` is the worse channel.
+   * - 13
+     - The match depends on the code. Under the notch codes the blocker currents cancel at the
+       summing nodes, the LNTA load falls, and Zin rises. No bench reported Zin.
+     - serious
+     - Zin is taken at 925 MHz from the antenna pin voltage and the current in the 50 Ω source in
+       both the in-phase and the notch runs, and held to 10 dB of return loss.
+     - Project rows ``input_match`` on ``gain`` and ``input_match_notch`` on ``notch``.
+   * - 14
+     - The untrimmed notch is never simulated with mismatch, although it is the figure that
+       matching decides.
+     - serious
+     - Fixed-seed mismatch samples of ``notch`` at ss_cold and ff_hot, as a make target whose
+       output is recorded. About two CPU hours, too long for CI.
+     - ``make notch-mismatch``, recorded in ``doc/records/notch_mismatch.txt``.
