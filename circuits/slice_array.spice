@@ -6,7 +6,7 @@
 XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wide enough for 1.37 V of vddv at tt, small enough for the input capacitance
 XMP out in vddv vddv sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 3.3 kohm, 220 ohm per path for a 50 ohm match into the mixer load
+* 3.3 kohm, 220 ohm per path for a 50 ohm match into the mixer load, lower costs noise
 XRF out in vss sky130_fd_pr__res_high_po w=1 l=9
 * coupling to the mixer
 * 1 pF, 170 ohm per unit at 915 MHz, small against the baseband load
@@ -26,8 +26,8 @@ CWM mix vss 6f
 + s1_b0 s1_b1 s1_b2 s1_b3 s2_b0 s2_b1 s2_b2 s2_b3
 + s4_b0 s4_b1 s4_b2 s4_b3 s8_b0 s8_b1 s8_b2 s8_b3 vbp vdd vss
 * input coupling and header
-* 20 pF, 9 ohm at 925 MHz against the 50 ohm source
-XCIN rf in sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 30 pF, 6 ohm at 925 MHz in series with a capacitive input
+XCIN rf in sky130_fd_pr__cap_mim_m3_1 w=100 l=150
 * 70 header units, 3.5 mA for the 15 slices
 XH vddv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=70 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 10 pF, returns the PMOS RF current below the 48 ohm of the PMOS halves

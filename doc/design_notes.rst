@@ -29,6 +29,46 @@ wide against an 8 µm LVT NMOS, needs 1.37 V at tt and about 1.57 V at ss and -2
 therefore leaves saturation at ss_cold, where the array current is set by the inverters themselves.
 Wider devices lower that voltage only slowly and add input capacitance.
 
+Input match under the notch codes
+---------------------------------
+
+The LNTA input impedance is (Rfb + ZL)/(1 + Gm·ZL), so it moves with the mixer-side load ZL. Under
+the notch codes the two paths' currents cancel at the summing nodes, ZL falls, and the impedance
+rises. At ff_hot the feedback resistors are at their high corner and hot, and the input capacitance
+of the wide PMOS adds a reactive part. The project's own row ``input_match_notch`` holds the
+return loss under the notch codes to 10 dB. Three designs were run with ``notch``, ``gain`` and
+``noise`` at all three corners (``signoff sim``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit Rfb, Cin
+     - Notch-state Zin at ff_hot
+     - Return loss, notch state, worst
+     - Noise figure estimate, worst
+   * - 3.3 kΩ, 20 pF
+     - 86 − j59 Ω
+     - 6.6 dB (ff_hot)
+     - 7.7 dB (ss_cold)
+   * - 2.3 kΩ, 20 pF
+     - 73 − j35 Ω
+     - 9.7 dB (ff_hot)
+     - not run
+   * - 2.0 kΩ, 30 pF
+     - 67 − j26 Ω
+     - 11.6 dB (ff_hot)
+     - 10.4 dB (ss_cold), 9.1 dB at tt
+   * - 3.3 kΩ, 30 pF
+     - 87 − j57 Ω
+     - 6.8 dB (ff_hot)
+     - 7.7 dB (ss_cold)
+
+A lower Rfb also lowers the LNTA output resistance, so less of its current reaches the mixer. The
+gain fell by 3 dB and the noise estimate rose by about 2.5 dB, which breaks the locked noise row.
+The array keeps 3.3 kΩ with a 30 pF input capacitor, and ``input_match_notch`` stays open at ff_hot.
+A cure needs a mixer-side load that moves less with the code, for example a lower TIA input
+impedance, rather than a lower feedback resistor.
+
 TIA
 ---
 
