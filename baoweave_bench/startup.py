@@ -27,17 +27,11 @@ def settle_time(time, signal, band=BAND, final_span=FINAL_SPAN):
 
 def startup_figures(data):
     time = data["time"]
-    figures = {}
-    worst = 0.0
-    for name, signal in data.items():
-        if name == "time":
-            continue
-        settled = settle_time(time, signal) - RAMP_END
-        worst = max(worst, settled)
-    if len(data) < 2:
+    nodes = [signal for name, signal in data.items() if name != "time"]
+    if not nodes:
         raise MeasureError("no node to watch")
-    figures["settle_ns"] = max(worst, 0.0) * 1e9
-    return figures
+    latest = max(settle_time(time, signal) for signal in nodes)
+    return {"settle_ns": max(latest - RAMP_END, 0.0) * 1e9}
 
 
 def measure():

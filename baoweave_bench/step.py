@@ -9,7 +9,6 @@ from .run import main, table
 from .tone import MeasureError, column
 
 STEP = 10e-9
-EDGE = 50e-12
 TAIL = (0.6e-9, 1.2e-9)
 
 
