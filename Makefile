@@ -29,7 +29,8 @@ signoff: circuits
 # notch with fixed-seed mismatch at the extreme corners, about two CPU hours, recorded in doc/records
 notch-mismatch: circuits
 	mkdir -p doc/records
-	status=0; : > doc/records/notch_mismatch.txt; \
+	status=0; echo "# written by make notch-mismatch: notch with 4 fixed-seed mismatch samples, schematic" \
+	  > doc/records/notch_mismatch.txt; \
 	for corner in ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) notch --corner $$corner --samples 4 \
 	    --out build/signoff/notch_mismatch_$$corner >> doc/records/notch_mismatch.txt 2>&1 || status=1; \

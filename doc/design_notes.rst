@@ -16,6 +16,10 @@ A ``tran 10p`` run, which caps the step at 10 ps, took 3,630 time points for 30 
 1.3 times the plan's 1.1 s per nanosecond. The benches use ``tran 50p`` and leave the step to the
 simulator's error control.
 
+The benches of the first whole sign-off run took 1,460 s on 8 cores. The three ``walk`` runs, about
+19 CPU minutes each, were started last and set the end, so the configuration now lists the longest
+benches first.
+
 The start-up deck first took 16 minutes of CPU for 2.2 µs. Its held clocks were pulse sources of
 zero height, and their edge breakpoints still cut every step to about 27 ps. Held clocks now start
 their first edge one second late, and the same deck runs in 29 s with the same result.

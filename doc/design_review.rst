@@ -52,8 +52,9 @@ Plan review
      - serious
      - Walk doubles the TIA current and forces the R code to 0 inside the TIA, for a summing-node
        impedance of 40 Ω or less.
-     - ``walk`` at every corner, run with the R code pins at 7. ``tia_zin`` prints the
-       summing-node impedance at 10 MHz in walk mode (``zin_walk_ohm``).
+     - ``walk`` at every corner, run with the R code pins at 7. The project row
+       ``walk_summing_impedance`` holds the summing-node impedance at 10 MHz in walk mode from
+       ``tia_zin`` to 40 Ω (30 Ω at ff_hot).
    * - 6
      - Standard-threshold TIA inverters at L = 0.5 µm need about 1.72 V of Vtn + \|Vtp\| at ss
        and -20 °C, above the 1.62 V supply.
@@ -73,7 +74,8 @@ Plan review
      - serious
      - 280 ns transients for ``notch`` and ``gain``, 180 ns for ``walk`` and ``psrr``, and a
        netlist held near 700 MOSFETs.
-     - The first whole-receiver deck was timed (design notes). CI wall time.
+     - The first whole-receiver deck was timed (design notes). The benches of one whole sign-off
+       run took 24 minutes on 8 cores.
    * - 9
      - The notch allocation used 2 % for quantisation, but the chosen pair leaves 3.7 %. In the
        worst alignment the error sum came to 20.5 dB, not 24.5 dB.
@@ -85,7 +87,8 @@ Plan review
        alternating gaps and overlaps.
      - minor
      - True and complement paths of equal depth, non-overlap set in the final drivers.
-     - ``lo_phases`` prints the four widths and the smallest gap at each corner.
+     - ``lo_phases`` prints the four widths and the smallest gap at each corner. The project row
+       ``lo_nonoverlap`` holds the gap above zero (11 ps at tt).
 
 Later cases
 -----------
@@ -124,11 +127,13 @@ shortest run that shows it, and each that held is kept here with the project's o
      - serious
      - Zin is taken at 925 MHz from the antenna pin voltage and the current in the 50 Ω source in
        both the in-phase and the notch runs, and held to 10 dB of return loss.
-     - Project rows ``input_match`` on ``gain`` and ``input_match_notch`` on ``notch``.
+     - Project rows ``input_match`` on ``gain`` (10.9 dB at ff_hot, met) and ``input_match_notch``
+       on ``notch`` (6.8 dB at ff_hot, open and on the pending list, see the design notes).
    * - 14
      - The untrimmed notch is never simulated with mismatch, although it is the figure that
        matching decides.
      - serious
      - Fixed-seed mismatch samples of ``notch`` at ss_cold and ff_hot, as a make target whose
        output is recorded. About two CPU hours, too long for CI.
-     - ``make notch-mismatch``, recorded in ``doc/records/notch_mismatch.txt``.
+     - ``make notch-mismatch``, recorded in ``doc/records/notch_mismatch.txt``: the worst sample
+       gave 25.7 dB at ss_cold and 23.4 dB at ff_hot (schematic).
