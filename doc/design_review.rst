@@ -26,7 +26,8 @@ Plan review
      - Gain written as 2·(√2/π)·(Gm − 1/Rs)·ηo·ηb·Rf, with Gm raised and the TIA input impedance
        budgeted as part of the gain.
      - ``gain`` at every corner. The ``lnta`` block bench prints the transconductance that the
-       array delivers into a short (``gm_ms``) and its current.
+       array delivers into a short (``gm_ms``, 43 mS at tt) and its current. It has no row, so
+       sign-off skips it, and it is run with ``make sim BENCH=lnta``.
    * - 2
      - The noise budget used voltage-mode LNA terms. Into an 85 Ω load the LNTA drain noise and
        its feedback resistor are not suppressed, and the estimate rose to about 10 dB.
@@ -37,7 +38,8 @@ Plan review
      - A self-biased LVT inverter across 1.8 V gives about 8 S/A, so 40 mS would cost 45 mW.
      - serious
      - PMOS headers fed from a constant-gm reference (``bias_gen``).
-     - ``gain`` prints ``power_mw``. The ``lnta`` bench prints the array current ``idd_ma``.
+     - ``gain`` prints ``power_mw``. The ``lnta`` bench prints the array current ``idd_ma``
+       (3.5 mA at tt, 2.4 mA at ss_cold, where the header leaves saturation).
    * - 4
      - A frozen-mixer .noise read at 10 MHz sees the MIM coupling capacitors at 0.5 to 1 kΩ and
        inflates the TIA term about 3000 times.
@@ -60,7 +62,8 @@ Plan review
        and -20 °C, above the 1.62 V supply.
      - serious
      - LVT TIA devices on a header. ``park_bias`` is a scaled copy of one TIA half.
-     - ``gain`` and ``startup`` at ss_cold. ``tia_zin`` prints the TIA current.
+     - ``gain`` and ``startup`` at ss_cold. ``tia_zin`` prints the TIA current (2.9 mA a pair at
+       ss_cold).
    * - 7
      - The TIA feedback factor rises about eightfold when a one-unit segment replaces the 30 units
        on its summing node, and the overshoot doubled.
