@@ -4,11 +4,9 @@ import math
 import sys
 
 from .run import main, table
+from .stimulus import F_IF, F_RF, SETTLE
 from .tone import column, phase_deg, tone, wrap_deg
 
-F_IF = 10e6
-F_RF = 925e6
-SETTLE = 80e-9
 RF_PERIODS = 185
 
 

@@ -4,9 +4,9 @@ import sys
 
 from .gain import return_loss_db
 from .run import main, table
+from .stimulus import F_RF
 from .tone import column, tone
 
-F_RF = 925e6
 START = 20e-9
 PERIODS = 37
 SEGMENTS = (1, 2, 4, 8)

@@ -5,11 +5,8 @@ import sys
 
 from .gain import differential
 from .run import main, table
+from .stimulus import F_IF, F_RF, SETTLE
 from .tone import column, tone
-
-F_IF = 10e6
-F_RF = 925e6
-SETTLE = 80e-9
 
 
 def psrr_figures(signal, ripple):

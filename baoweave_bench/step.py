@@ -26,7 +26,7 @@ def overshoot_pct(time, signal, step=STEP, tail=TAIL):
         raise MeasureError("the step response has no tail of one sign")
 
     # droop of the coupling capacitors, as one exponential through the two tail samples
-    rate = math.log(first / second) / (tail[1] - tail[0]) if second != first else 0.0
+    rate = math.log(first / second) / (tail[1] - tail[0])
     early = (time >= step) & (time <= step + tail[0])
     peak_index = np.argmax(sign * response[early])
     peak_time = time[early][peak_index]

@@ -4,10 +4,9 @@ import sys
 
 from .gain import differential
 from .run import main, table
+from .stimulus import F_IF, SETTLE
 from .tone import column, tone
 
-F_IF = 10e6
-SETTLE = 80e-9
 SEGMENTS = (1, 2, 4, 8)
 
 

@@ -72,8 +72,8 @@ foreach run r0_c0_many r0_c7_many r7_c0_many r7_c7_many r0_c0_one r0_c7_one r7_c
   let final = mean(vd[29000,32000])
   let step = final - before
   if abs(step) < 5m
-    echo "run $run stepped only $&step V"
-    let step = 1e-9
+    echo "tia_step: run $run stepped only $&step V, no figures"
+    quit 1
   end
   let norm = (vd[2000,32000] - before)/step
   let os = 100*(vecmax(norm) - 1)
