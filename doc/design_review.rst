@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any circuit was drawn, by readers who had only the
 specification and the plan. The table keeps each fault they could show, what the plan does about
 it, and the bench or test that exercises it now. Figures quoted here are schematic simulations at
-the typical corner unless a row says otherwise. The second table holds the later cases that were
+the typical corner unless a row says otherwise, from the CI run of ``signoff run`` on commit 71f9629
+or, for block benches without a row (``lnta``, ``tia_zin``), from ``signoff sim`` on that commit. The second table holds the later cases that were
 checked against the built circuit.
 
 Plan review
