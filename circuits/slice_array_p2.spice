@@ -7,7 +7,8 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * wide enough for 1.37 V of vddv at tt, small enough for the input capacitance
 XMP out in vddv vddv sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 3.3 kohm, 220 ohm per path for a 50 ohm match into the mixer load, lower costs noise
-XRF out in vss sky130_fd_pr__res_high_po w=1 l=9
+* 1.41 um is a width the kit draws, and wider than 0.69 um for unit-to-unit matching
+XRF out in vss sky130_fd_pr__res_high_po w=1.41 l=13.14
 * coupling to the mixer
 * 1 pF, 170 ohm per unit at 915 MHz, small against the baseband load
 XCC out mix sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -17,21 +18,20 @@ XS0 mix lo0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 XS1 mix lo1 b1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XS2 mix lo2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XS3 mix lo3 b3 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* estimated wiring
-CWO out vss 4f
-CWM mix vss 6f
 .ends slice_unit_p2
 
 .subckt slice_array_p2 rf lo0 lo1 lo2 lo3
 + s1_b0 s1_b1 s1_b2 s1_b3 s2_b0 s2_b1 s2_b2 s2_b3
 + s4_b0 s4_b1 s4_b2 s4_b3 s8_b0 s8_b1 s8_b2 s8_b3 vbp vdd vss
 * input coupling and header
-* 30 pF, 6 ohm at 925 MHz in series with a capacitive input
-XCIN rf in sky130_fd_pr__cap_mim_m3_1 w=100 l=150
+* 29 pF from 16 kit units, 6 ohm at 925 MHz in series with a capacitive input
+* The bottom plate (met3) faces the pin, where its 0.2 pF to substrate joins the ESD and pad
+* capacitance that the match is tuned with, and the LNTA gates see only the top plate.
+XCIN in rf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 * 70 header units, 3.5 mA for the 15 slices
 XH vddv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=70 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 10 pF, returns the PMOS RF current below the 48 ohm of the PMOS halves
-XCD vddv vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 11 pF from 6 kit units, returns the PMOS RF current below the 48 ohm of the PMOS halves
+XCD vddv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * segment 1
 XU1 in lo0 lo1 lo2 lo3 s1_b0 s1_b1 s1_b2 s1_b3 vddv vss slice_unit_p2
@@ -53,10 +53,4 @@ XU13 in lo0 lo1 lo2 lo3 s8_b0 s8_b1 s8_b2 s8_b3 vddv vss slice_unit_p2
 XU14 in lo0 lo1 lo2 lo3 s8_b0 s8_b1 s8_b2 s8_b3 vddv vss slice_unit_p2
 XU15 in lo0 lo1 lo2 lo3 s8_b0 s8_b1 s8_b2 s8_b3 vddv vss slice_unit_p2
 
-* estimated wiring
-CWIN in vss 60f
-CWL0 lo0 vss 45f
-CWL1 lo1 vss 45f
-CWL2 lo2 vss 45f
-CWL3 lo3 vss 45f
 .ends slice_array_p2
