@@ -35,9 +35,17 @@ def overshoot_pct(time, signal, step=STEP, tail=TAIL):
     return max(0.0, peak / expected - 1) * 100
 
 
+def unit_output(data):
+    """Output of unit 1, whose name an extracted array flattens to xa.xu1_out."""
+    for name in ("v(xa.xu1.out)", "v(xa.xu1_out)"):
+        if name in data:
+            return data[name]
+    raise MeasureError("lnta_step.dat has neither v(xa.xu1.out) nor v(xa.xu1_out)")
+
+
 def measure():
     data = table("lnta_step.dat")
-    return {"overshoot_pct": overshoot_pct(column(data, "time"), column(data, "v(xa.xu1.out)"))}
+    return {"overshoot_pct": overshoot_pct(column(data, "time"), unit_output(data))}
 
 
 if __name__ == "__main__":

@@ -6,6 +6,10 @@
 + p1_park0 p1_park1 p1_park2 p1_park3 p2_park0 p2_park1 p2_park2 p2_park3
 + rsel0 rsel1 rsel2 csel0 csel1 csel2 walk vdd vss
 
+* antenna pins, the supply clamp is the pad ring's
+XESD1 rf1 vdd vss rf_esd
+XESD2 rf2 vdd vss rf_esd
+
 * bias and clocks
 XBIAS vbp_lnta vbp_tia vbp_park vdd vss bias_gen
 XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd vss lo_gen
@@ -19,7 +23,7 @@ XP1 p1s1_b0 p1s1_b1 p1s1_b2 p1s1_b3 p1s2_b0 p1s2_b1 p1s2_b2 p1s2_b3
 + ip qp in qn park p1_q0 p1_q1 p1_q2 p1_q3 p1_q4 p1_q5 p1_q6 p1_q7
 + p1_park0 p1_park1 p1_park2 p1_park3 vdd vss rx_path
 
-* path 2, schematic with estimated wiring
+* path 2, schematic with the loads of path 1's extraction
 XA2 rf2 lo0 lo1 lo2 lo3
 + p2s1_b0 p2s1_b1 p2s1_b2 p2s1_b3 p2s2_b0 p2s2_b1 p2s2_b2 p2s2_b3
 + p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3 vbp_lnta vdd vss slice_array_p2

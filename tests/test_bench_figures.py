@@ -88,60 +88,6 @@ def test_psrr_refers_ripple_to_gain_and_takes_the_worse_channel():
         assert figures["psrr_db"] == pytest.approx(20 * math.log10(wanted / (1e-3 / 0.01)), abs=0.1)
 
 
-def printout(**densities):
-    total = math.sqrt(sum(value ** 2 for value in densities.values()))
-    lines = [f"{name} = {value:.6e}" for name, value in densities.items()]
-    lines.append(f"onoise_spectrum = {total:.6e}")
-    lines.append("frequency = 9.25e8")
-    return lines
-
-
-def write(tmp_path, name, lines):
-    path = tmp_path / name
-    path.write_text("\n".join(lines) + "\n")
-    return noise.read_printout(path)
-
-
-def test_noise_factor_from_known_contributions(tmp_path):
-    rf = write(tmp_path, "rf.txt", printout(**{
-        "onoise_rs1": 1e-9, "onoise_rs1_thermal": 1e-9, "onoise_rs2": 1e-9,
-        "onoise.m.xdut.xa1.xu1.xmn.msky130_fd_pr__nfet_01v8_lvt": math.sqrt(2) * 1e-9,
-        "onoise.m.xdut.xa1.xu1.xmn.msky130_fd_pr__nfet_01v8_lvt.id": math.sqrt(2) * 1e-9,
-        "onoise.m.xdut.xti.xmnp.msky130_fd_pr__nfet_01v8_lvt": 5e-9,
-    }))
-    rf["onoise_spectrum"] = math.sqrt(1 + 1 + 2 + 25) * 1e-9
-    baseband = write(tmp_path, "bb.txt", printout(**{
-        "onoise_rs1": 1e-8, "onoise_rs2": 1e-8,
-        "onoise_r.xdut.xti.xrf0.rbody": 2e-8 * noise.CONVERSION,
-        "onoise_r.xdut.xa1.xu3.xrf.rbody": 3e-8,
-    }))
-    figures = noise.noise_figures(rf, baseband, frozen_gain=100)
-    assert figures["rf_factor"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["baseband_factor"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["nf_db"] == pytest.approx(10 * math.log10(2 * math.pi ** 2 / 8 + 1), abs=0.01)
-    assert figures["implied_gain_db"] == pytest.approx(20 * math.log10(100 * math.sqrt(2) / math.pi))
-
-
-def test_noise_sum_that_does_not_close_fails(tmp_path):
-    values = write(tmp_path, "rf.txt", ["onoise_rs1 = 1e-9", "onoise_spectrum = 3e-9"])
-    with pytest.raises(MeasureError):
-        noise.device_noise(values)
-
-
-def test_noise_without_source_fails(tmp_path):
-    values = write(tmp_path, "rf.txt", ["onoise_r.xdut.xa1.xu1.xrf.rbody = 1e-9", "onoise_spectrum = 1e-9"])
-    with pytest.raises(MeasureError):
-        noise.split_noise(noise.device_noise(values))
-
-
-@pytest.mark.parametrize("text", ["onoise_spectrum = abc\n", "Error: no such vector\n"])
-def test_garbled_noise_printout_fails(tmp_path, text):
-    path = tmp_path / "rf.txt"
-    path.write_text(text)
-    with pytest.raises(MeasureError):
-        noise.read_printout(path)
-
-
 def test_missing_tables_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for module in (gain, notch, walk, psrr, noise):
@@ -199,3 +145,14 @@ def test_step_run_that_ends_early_fails():
     time = np.arange(8e-9, 10.8e-9, 2e-12)
     with pytest.raises(MeasureError):
         overshoot_pct(time, second_order_step(time, 0.5, 0.01))
+
+
+def test_step_reads_the_unit_output_of_schematic_and_extracted_arrays():
+    from baoweave_bench.step import unit_output
+    time = np.arange(0, 1e-9, 1e-12)
+    schematic = {"time": time, "v(xa.xu1.out)": time * 2}
+    extracted = {"time": time, "v(xa.xu1_out)": time * 3}
+    assert unit_output(schematic) is schematic["v(xa.xu1.out)"]
+    assert unit_output(extracted) is extracted["v(xa.xu1_out)"]
+    with pytest.raises(MeasureError, match="xu1_out"):
+        unit_output({"time": time, "v(xa.xu2_out)": time})

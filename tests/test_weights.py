@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -63,3 +65,37 @@ def test_bad_angle_is_refused_by_the_search():
 def test_committed_include_is_current():
     committed = (ROOT / "benches" / "notch_codes.inc").read_text()
     assert committed == include_text()
+
+
+def run_codes(*arguments):
+    return subprocess.run([sys.executable, "-m", "baoweave_model.codes", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_cli_writes_a_non_default_angle(tmp_path):
+    target = tmp_path / "codes.inc"
+    result = run_codes("--phase", "30", "--write", str(target))
+    assert result.returncode == 0, result.stderr
+    code1, code2, depth = notch_search(30)
+    text = target.read_text()
+    assert f".param p1_code={code1} p2_code={code2}" in text
+    assert "tone at 30 degrees" in text and f"ideal depth {depth:.1f} dB" in text
+    assert include_text(30) != include_text(45)
+
+
+def test_cli_prints_a_negative_angle():
+    result = run_codes("--phase", "-60")
+    assert result.returncode == 0, result.stderr
+    assert "tone at -60 degrees" in result.stdout
+
+
+@pytest.mark.parametrize("arguments", [
+    ("--phase", "abc"), ("--phase", "200"), ("--phase", "nan"),
+    ("--write", ""), ("--write", "no_such_folder/codes.inc"),
+])
+def test_cli_refuses_bad_input_in_one_line(arguments):
+    result = run_codes(*arguments)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("baoweave_model.codes: error:")
+    assert result.stdout == ""

@@ -1,0 +1,350 @@
+"""Slice array of path 1, common-centroid by segment, written to build/gds/slice_array.gds."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+GDS = ROOT / "build" / "gds" / "slice_array.gds"
+
+# kit layers (layer, datatype)
+NWELL, TAP = (64, 20), (65, 44)
+NSDM, PSDM = (93, 44), (94, 20)
+LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4 = (70, 20), (70, 44), (71, 20)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# device cells from the kit's Magic generators
+DEVICES = {
+    "sa_switch": "sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 1 guard 0 topc 0 botc 1",
+    "sa_nlnta": "sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 4 guard 0",
+    "sa_plnta": "sky130_fd_pr__pfet_01v8_lvt w 5 l 0.35 nf 6 guard 0 topc 1 botc 0",
+    "sa_feedback": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 13.14 guard 0",
+    "sa_couple": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
+    "sa_cap30": "sky130_fd_pr__cap_mim_m3_1 w 30 l 30",
+    "sa_header": "sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 35 guard 0",
+}
+
+# unit slice pitch and channel tracks, unit coordinates in um
+UNIT_W, UNIT_H = 27.0, 29.55
+SEGMENTS = ["s1", "s2", "s4", "s8"]
+OUTPUT_Y = {f"{s}_b{k}": 1.0 + 0.6 * (4 * i + k) for i, s in enumerate(SEGMENTS) for k in range(4)}
+# A vss shield runs on each side of every LO track, so that the four phases see the same load, and
+# one below the first output, so that every output has two neighbours.
+LO_Y = {f"lo{k}": 11.2 + 1.2 * k for k in range(4)}
+SHIELD_Y = [0.4] + [10.6 + 1.2 * k for k in range(4)]
+VSS_RAIL, IN_Y, VDDV_RAIL = (15.25, 16.25), 17.25, (18.25, 19.25)
+VSS_Y, VDDV_Y = 15.75, 18.75
+STUB_Y = VSS_RAIL[0] + 0.2
+
+# device band, all of it above the channel
+BAND = VDDV_RAIL[1] + 0.6
+SWITCH_X, SWITCH_Y = [1.6 + 2.2 * k for k in range(4)], BAND + 3.0
+NMOS_X, NMOS_Y = 11.8, BAND + 1.65
+PMOS_X, PMOS_Y = 16.6, BAND + 3.65
+RES_X, RES_Y = 16.5, BAND + 8.25
+CAP_X, CAP_Y = 12.9, BAND - 8.55
+MIX_Y, OUT_Y, GATE_Y = BAND + 6.5, NMOS_Y + 0.5, PMOS_Y + 2.67
+TAP_X = 13.6
+
+# segment of each real unit, top row first
+# The 1-unit segment sits in the centre and the others take point-symmetric pairs around it,
+# so that all four share one centroid.
+GRID = ["s8 s8 s4 s8 s8",
+        "s4 s2 s1 s2 s4",
+        "s8 s8 s4 s8 s8"]
+COLUMNS, ROWS = 7, 5
+
+
+def generate_devices():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    lines = ["load sa_devices"]
+    for name, call in DEVICES.items():
+        device, parameters = call.split(" ", 1)
+        lines += ["box 0um 0um 0um 0um", f"magic::gencell sky130::{device} {name}_i {parameters}",
+                  f"cellname rename [instance list celldef {name}_i] {name}"]
+    lines += ["gds write devices.gds", "quit -noprompt"]
+    (BUILD / "devices.tcl").write_text("\n".join(lines) + "\n")
+    (BUILD / "devices.gds").unlink(missing_ok=True)
+    rc = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "devices.tcl"], cwd=BUILD,
+                         capture_output=True, text=True)
+    (BUILD / "devices.log").write_text(run.stdout + run.stderr)
+    if run.returncode or not (BUILD / "devices.gds").exists():
+        sys.exit(f"magic failed to write the device cells, see {BUILD / 'devices.log'}")
+    return BUILD / "devices.gds"
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
+
+    def place(self, name, x, y, rotation=0, mirror=False):
+        target = self.layout.cell(name)
+        self.cell.insert(db.DCellInstArray(target.cell_index(), db.DCplxTrans(1, rotation, mirror, x, y)))
+
+    # single cuts with their landing pads
+    def via1(self, x, y):
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def via2(self, x, y):
+        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def via3(self, x, y):
+        self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.box(MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def via_row(self, via, x1, x2, y, pitch=0.8):
+        count = int((x2 - x1) / pitch) + 1
+        start = (x1 + x2 - (count - 1) * pitch) / 2
+        for i in range(count):
+            via(start + i * pitch, y)
+
+    def tap(self, x1, y1, x2, y2, well):
+        """A substrate (p) or well (n) tap strip from licon to met1."""
+        self.box(TAP, x1, y1, x2, y2)
+        self.box(PSDM if well == "p" else NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box(LI, x1, y1, x2, y2)
+        self.box(MET1, x1, y1, x2, y2)
+        along = x2 - x1 > y2 - y1
+        length = (x2 - x1) if along else (y2 - y1)
+        for cut, size, pitch in ((LICON, 0.17, 0.34), (MCON, 0.17, 0.36)):
+            count = int((length - 0.24 - size) / pitch) + 1
+            start = ((x1 + x2) if along else (y1 + y2)) / 2 - (count - 1) * pitch / 2
+            for i in range(count):
+                centre = start + i * pitch
+                if along:
+                    self.box(cut, centre - size / 2, (y1 + y2 - size) / 2, centre + size / 2, (y1 + y2 + size) / 2)
+                else:
+                    self.box(cut, (x1 + x2 - size) / 2, centre - size / 2, (x1 + x2 + size) / 2, centre + size / 2)
+
+
+def draw_unit(layout, name, segment):
+    """One slice. segment None draws a dummy whose every terminal is on vss."""
+    d = Drawing(layout, layout.create_cell(name))
+    dummy = segment is None
+
+    # mixer switches and their stubs into the channel
+    # Every stub crosses the whole channel and only its via picks the track, so each unit sees the same wiring.
+    for k, x in enumerate(SWITCH_X):
+        y = SWITCH_Y
+        d.place("sa_switch", x, y)
+        d.box(MET1, x - 0.95, y - 2.345, x - 0.105, y - 2.045)
+        d.box(MET1, x - 0.95, 0.75, x - 0.65, y - 2.045)
+        d.via1(x - 0.8, VSS_Y if dummy else OUTPUT_Y[f"{segment}_b{k}"])
+        d.box(MET1, x - 0.145, SHIELD_Y[1], x + 0.145, y - 2.505)
+        d.via1(x, VSS_Y if dummy else LO_Y[f"lo{k}"])
+        d.box(MET1, x + 0.105, y + 2.5, x + 0.395, MIX_Y + 0.15)
+        d.via1(x + 0.25, MIX_Y)
+    d.box(MET2, 0.25, MIX_Y - 0.15, SWITCH_X[-1] + 0.4, MIX_Y + 0.15)
+    if dummy:
+        x = SWITCH_X[0]
+        d.box(MET1, x - 0.365, SWITCH_Y + 2.5, x - 0.105, MIX_Y + 0.15)
+        d.via1(x - 0.235, MIX_Y)
+
+    # mixer node down onto the coupling capacitor's bottom plate
+    d.box(MET3, 2.0, CAP_Y + 10.7, 3.0, MIX_Y + 0.45)
+    d.via2(2.5, MIX_Y)
+
+    # LNTA NMOS, gate bars joined on the left
+    x, y = NMOS_X, NMOS_Y
+    d.place("sa_nlnta", x, y)
+    d.box(MET1, x - 1.7, y - 1.45, x + 0.385, y - 1.16)
+    d.box(MET1, x - 1.7, y + 1.16, x + 0.865, y + 1.45)
+    d.box(MET1, x - 1.7, STUB_Y if dummy else IN_Y - 0.3, x - 1.41, y + 1.45)
+    d.via1(x - 1.555, VSS_Y if dummy else IN_Y)
+    for i in (-2, 0, 2):
+        d.via1(x + 0.48 * i, y - 0.5)
+    for i in (-1, 1):
+        d.via1(x + 0.48 * i, OUT_Y)
+    d.box(MET2, x - 1.12, y - 0.65, TAP_X + 0.21, y - 0.35)
+
+    # substrate tap beside the NMOS
+    d.tap(TAP_X - 0.2, y - 1.0, TAP_X + 0.21, y + 1.0, "p")
+    d.box(MET1, TAP_X - 0.15, STUB_Y, TAP_X + 0.15, y - 1.0)
+    d.via1(TAP_X, y - 0.5)
+    d.via1(TAP_X, VSS_Y)
+
+    # LNTA PMOS in its own well at vddv
+    x, y = PMOS_X, PMOS_Y
+    d.place("sa_plnta", x, y)
+    d.box(NWELL, x - 2.245, y - 4.0, x + 2.245, y + 2.82)
+    d.tap(x - 2.0, y - 3.8, x + 2.0, y - 3.39, "n")
+    for i in (-3, -1, 1, 3):
+        d.box(MET1, x + 0.64 * i - 0.115, y - 3.5, x + 0.64 * i + 0.115, y - 2.6)
+    for i in (-2, 0, 2):
+        d.via1(x + 0.64 * i, OUT_Y)
+    d.box(MET1, x - 0.15, STUB_Y, x + 0.15, y - 3.6)
+    d.via1(x, VSS_Y if dummy else VDDV_Y)
+    d.box(MET1, x - 1.755, y + 2.525, x + 1.755, y + 2.815)
+    d.via1(x - 1.6, GATE_Y)
+
+    # LNTA output up to the coupling capacitor's top plate
+    d.box(MET2, NMOS_X - 0.64, OUT_Y - 0.15, 26.7, OUT_Y + 0.15)
+    if dummy:
+        d.via1(TAP_X, OUT_Y)
+    d.box(MET3, 26.03, OUT_Y - 1.0, 26.77, OUT_Y + 0.3)
+    d.via2(26.4, OUT_Y)
+    d.via3(26.4, OUT_Y - 0.6)
+    d.box(MET4, 24.0, OUT_Y - 0.9, 26.77, OUT_Y - 0.3)
+
+    # LNTA input net
+    d.box(MET2, 9.4, GATE_Y - 0.15, PMOS_X - 1.44, GATE_Y + 0.15)
+    d.box(MET2, NMOS_X + 0.05, NMOS_Y + 1.15, NMOS_X + 0.35, GATE_Y + 0.15)
+    d.via1(NMOS_X + 0.2, NMOS_Y + 1.305)
+    d.box(MET2, 9.4, GATE_Y - 0.15, 9.7, RES_Y + 0.16)
+
+    # feedback resistor
+    d.place("sa_feedback", RES_X, RES_Y, rotation=90)
+    d.via1(9.55, RES_Y)
+    d.via1(24.15, RES_Y)
+    d.box(MET2, 24.0, OUT_Y - 0.15, 24.3, RES_Y + 0.16)
+
+    # coupling capacitor over the channel and the devices
+    # It covers all the tracks alike, and is mirrored to put its bottom-plate strip on the switches' side.
+    d.place("sa_couple", CAP_X, CAP_Y, mirror=True, rotation=180)
+    return d.cell
+
+
+def cap_block(d, columns, rows, x0, y0):
+    """An array of 30 x 30 um MIM units: bottom plates abut in met3, top plates join on a met4 bus above."""
+    pitch_x, pitch_y = 31.86, 31.0
+    top = y0 + rows * pitch_y - 0.6
+    for i in range(columns):
+        cx = x0 + 15.93 + i * pitch_x
+        for j in range(rows):
+            d.place("sa_cap30", cx, y0 + 15.2 + j * pitch_y)
+        d.box(MET4, cx + 15.43, y0 + 0.06, cx + 15.91, y0 + rows * pitch_y - 0.06)
+        d.box(MET4, cx - 1.0, y0 + 15.2, cx + 1.0, top + 3.0)
+    d.box(MET3, x0, y0, x0 + columns * pitch_x, top)
+    d.box(MET4, x0, top + 1.0, x0 + columns * pitch_x, top + 3.0)
+    return x0 + columns * pitch_x, top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.read(str(generate_devices()))
+    if missing := [name for name in DEVICES if not layout.has_cell(name)]:
+        sys.exit(f"magic wrote no cell {', '.join(missing)}, see {BUILD / 'devices.log'}")
+    layout.delete_cell(layout.cell("sa_devices").cell_index())
+    units = {segment: draw_unit(layout, f"unit_{segment}", segment) for segment in SEGMENTS}
+    units[None] = draw_unit(layout, "unit_dummy", None)
+    top = layout.create_cell("slice_array")
+    d = Drawing(layout, top)
+
+    # unit grid with its dummy ring
+    x0, y0 = 0.0, 0.0
+    width = COLUMNS * UNIT_W
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            real = 0 < row < ROWS - 1 and 0 < column < COLUMNS - 1
+            segment = GRID[ROWS - 2 - row].split()[column - 1] if real else None
+            d.place(units[segment].name, x0 + column * UNIT_W, y0 + row * UNIT_H)
+
+    # trunk columns
+    # The input trunk runs between the two supply trunks, away from the LO trunks.
+    vss_x, in_x, vddv_x = x0 - 2.0, x0 - 3.5, x0 - 5.0
+    lo_x = {f"lo{k}": x0 - 6.8 - 1.0 * k for k in range(4)}
+    out_x = {net: x0 + width + 1.0 + 1.0 * i for i, net in enumerate(OUTPUT_Y)}
+    real_bottom, real_top = y0 + UNIT_H, y0 + (ROWS - 1) * UNIT_H
+
+    # channel tracks past every unit
+    # In the dummy rows only the vss rail and the shields are tied, and the other tracks float.
+    for row in range(ROWS):
+        base = y0 + row * UNIT_H
+        real = 0 < row < ROWS - 1
+        d.box(MET2, vss_x - 0.6, base + VSS_RAIL[0], x0 + width, base + VSS_RAIL[1])
+        d.via_row(d.via2, vss_x - 0.4, vss_x + 0.4, base + VSS_Y, 0.5)
+        for y in SHIELD_Y:
+            d.box(MET2, vss_x - 0.6, base + y - 0.15, x0 + width, base + y + 0.15)
+            d.via2(vss_x, base + y)
+        left = {net: x - 0.4 for net, x in lo_x.items()} if real else {net: x0 for net in lo_x}
+        for net, y in LO_Y.items():
+            d.box(MET2, left[net], base + y - 0.15, x0 + width, base + y + 0.15)
+            if real:
+                d.via2(lo_x[net], base + y)
+        for net, y in OUTPUT_Y.items():
+            right = out_x[net] + 0.4 if real else x0 + width
+            d.box(MET2, x0, base + y - 0.15, right, base + y + 0.15)
+            if real:
+                d.via2(out_x[net], base + y)
+        d.box(MET2, in_x - 0.4 if real else x0, base + IN_Y - 0.2, x0 + width, base + IN_Y + 0.2)
+        d.box(MET2, vddv_x - 0.6 if real else x0, base + VDDV_RAIL[0], x0 + width, base + VDDV_RAIL[1])
+        if real:
+            d.via2(in_x, base + IN_Y)
+            d.via_row(d.via2, vddv_x - 0.4, vddv_x + 0.4, base + VDDV_Y, 0.5)
+
+    for net, x in lo_x.items():
+        d.box(MET3, x - 0.25, real_bottom, x + 0.25, real_top)
+        d.label(MET3, net, x, real_bottom + 1.0)
+    for net, x in out_x.items():
+        d.box(MET3, x - 0.25, real_bottom, x + 0.25, real_top)
+        d.label(MET3, net, x, real_bottom + 1.0)
+
+    # header under the decoupling capacitor
+    cd_y = y0 + ROWS * UNIT_H + 2.5
+    header_x, header_y = x0 + 16.0, cd_y + 7.0
+    link = header_x + 14.5
+    for i in range(2):
+        hx = header_x + 29.0 * i
+        d.place("sa_header", hx, header_y)
+        for j in range(36):  # 35 fingers, sources on the even strips
+            d.via1(hx - 13.825 + 0.79 * j, header_y + (2.0 if j % 2 == 0 else -2.0))
+        for y in (header_y + 5.205, header_y - 5.495):
+            d.box(MET1, min(hx - 13.66, link - 0.2), y, max(hx + 13.66, link + 0.2), y + 0.29)
+        d.box(MET2, hx - 0.15, header_y + 1.6, hx + 0.15, header_y + 6.2)
+        d.via1(hx, header_y + 6.1)
+    d.box(MET1, link - 0.2, header_y - 5.495, link + 0.2, header_y + 5.495)
+    right = header_x + 29.0 + 14.0
+    d.box(NWELL, header_x - 14.15, header_y - 5.5, header_x + 29.0 + 14.15, header_y + 6.6)
+    d.tap(header_x - 13.9, header_y + 5.9, right - 0.1, header_y + 6.31, "n")
+    d.box(MET2, header_x - 13.9, header_y + 1.6, right, header_y + 2.4)
+    d.box(MET2, vddv_x - 0.6, header_y - 2.4, right, header_y - 1.6)
+    d.via_row(d.via2, vddv_x - 0.4, vddv_x + 0.4, header_y - 2.0, 0.5)
+    d.label(MET2, "vdd", header_x, header_y + 2.0)
+    d.label(MET1, "vbp", header_x, header_y - 5.35)
+
+    # decoupling capacitor, bottom plates on vss
+    _, cd_top = cap_block(d, 3, 2, x0, cd_y)
+    d.box(MET3, vss_x - 0.6, cd_y + 10.0, x0 + 0.5, cd_y + 12.0)
+    d.box(MET4, vddv_x - 0.6, cd_top + 1.0, x0 + 1.0, cd_top + 3.0)
+    d.via_row(d.via3, vddv_x - 0.3, vddv_x + 0.3, cd_top + 2.0, 0.6)
+
+    # input capacitor, top plates on the LNTA input
+    cin_x = lo_x["lo3"] - 6.0 - 4 * 31.86
+    cin_y = y0 + (ROWS * UNIT_H - 4 * 31.0) / 2
+    cin_right, cin_top = cap_block(d, 4, 4, cin_x, cin_y)
+    d.box(MET4, cin_right - 1.0, cin_top + 1.0, in_x + 0.3, cin_top + 3.0)
+    d.via3(in_x, cin_top + 2.0)
+    d.label(MET3, "rf", cin_x + 15.93, cin_y + 15.2)
+
+    # supply and input trunks
+    d.box(MET3, vss_x - 0.6, y0, vss_x + 0.6, cd_y + 12.0)
+    d.box(MET3, vddv_x - 0.6, real_bottom, vddv_x + 0.6, cd_top + 3.0)
+    d.box(MET3, in_x - 0.3, real_bottom, in_x + 0.3, cin_top + 2.3)
+    d.label(MET3, "vss", vss_x, y0 + 1.0)
+
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(GDS))
+
+
+if __name__ == "__main__":
+    main()
