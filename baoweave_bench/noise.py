@@ -1,17 +1,28 @@
 """DSB noise figure estimate from the frozen-phase .noise runs of the noise bench."""
 
 import math
+import os
 import re
+import subprocess
 import sys
+from pathlib import Path
 
 from .run import main, run_folder
 from .tone import MeasureError
 
 FOLDING = math.pi ** 2 / 8
 CONVERSION = math.sqrt(2) / math.pi
+F_RF = 925e6
+F_IF = 10e6
 SOURCES = ("rs1", "rs2")
-RF_SIDE = ("xa1", "xa2", "xbias", "xlo")
+ARRAYS = ("xa1", "xa2")
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+ARRAY_CELLS = {"slice_array": "xdut.xa1", "slice_array_p2": "xdut.xa2"}
+SCALE = 92.5
+DECK = Path(__file__).resolve().parent.parent / "benches" / "noise.sp"
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa")
 
 
 def read_printout(path):
@@ -34,6 +45,13 @@ def read_printout(path):
     return values
 
 
+def check_frequency(values, frequency, run):
+    if "frequency" not in values:
+        raise MeasureError(f"the {run} printout has no frequency")
+    if abs(values["frequency"] - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"the {run} printout is at {values['frequency']:.6g} Hz, not {frequency:.6g} Hz")
+
+
 def device_noise(values):
     """Output noise power density of each device, keyed by its flattened name."""
     if "onoise_spectrum" not in values:
@@ -54,46 +72,187 @@ def device_noise(values):
     return devices
 
 
-def side(device):
+def block(device):
+    """Instance of the receiver that holds a device, such as xbias, or '' for the bench's own."""
+    path = device.split(".")
+    return path[2] if len(path) > 3 and path[1] == "xdut" else ""
+
+
+def side(device, run):
+    """Where a device's noise is counted in the RF or the baseband run.
+
+    In the baseband run the arrays' share stands for their RF noise, which the RF run already
+    counts, so it is set apart as "array" and left out of the sum.
+    """
     if device in SOURCES:
         return "source"
-    path = device.split(".")
-    return "rf" if any(block in path for block in RF_SIDE) else "baseband"
+    if run == "rf":
+        return "rf"
+    if run != "baseband":
+        raise ValueError(f"no run {run!r}")
+    return "array" if block(device) in ARRAYS else "baseband"
 
 
-def split_noise(devices):
-    parts = {"source": 0.0, "rf": 0.0, "baseband": 0.0}
+def split_noise(devices, run):
+    parts = {"source": 0.0, "rf": 0.0, "baseband": 0.0, "array": 0.0}
     for device, power in devices.items():
-        parts[side(device)] += power
+        parts[side(device, run)] += power
     if parts["source"] <= 0:
         raise MeasureError("no noise from the source resistors rs1 and rs2")
     return parts
 
 
+def baseband_shares(devices):
+    """Noise factor of each block and each device counted at baseband, largest first."""
+    parts = split_noise(devices, "baseband")
+    scale = 2 * CONVERSION ** 2 * parts["source"]
+    counted = {name: power / scale for name, power in devices.items()
+               if side(name, "baseband") == "baseband"}
+    blocks = {}
+    for name, factor in counted.items():
+        blocks[block(name) or name] = blocks.get(block(name) or name, 0.0) + factor
+    ranked = sorted(counted.items(), key=lambda item: -item[1])
+    return sorted(blocks.items(), key=lambda item: -item[1]), ranked
+
+
 def noise_figures(rf_values, baseband_values, frozen_gain):
-    rf = split_noise(device_noise(rf_values))
-    baseband = split_noise(device_noise(baseband_values))
+    check_frequency(rf_values, F_RF, "RF")
+    check_frequency(baseband_values, F_IF, "baseband")
+    rf = split_noise(device_noise(rf_values), "rf")
+    baseband_devices = device_noise(baseband_values)
+    baseband = split_noise(baseband_devices, "baseband")
     factor_rf = 1 + rf["rf"] / rf["source"]
     factor_bb = baseband["baseband"] / (2 * CONVERSION ** 2 * baseband["source"])
     factor = FOLDING * factor_rf + factor_bb
+    blocks, _ = baseband_shares(baseband_devices)
     return {
         "nf_db": 10 * math.log10(factor),
         "rf_factor": factor_rf,
         "baseband_factor": factor_bb,
+        "bias_factor": dict(blocks).get("xbias", 0.0),
         "folding_factor": FOLDING,
         "conversion_factor": CONVERSION,
         "implied_gain_db": 20 * math.log10(CONVERSION * frozen_gain),
     }
 
 
+def write_breakdown(path, baseband_values, count=15):
+    blocks, devices = baseband_shares(device_noise(baseband_values))
+    lines = ["# baseband noise factor by block"]
+    lines += [f"{name} {factor:.4g}" for name, factor in blocks]
+    lines.append(f"# the {count} largest devices")
+    lines += [f"{name} {factor:.4g}" for name, factor in devices[:count]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def subcircuits(text):
+    """Instances of each .subckt in a netlist, as (name, master) pairs in lower case."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes:
+                current.append((keyword, nodes[-1].lower()))
+    return cells
+
+
+def mims_below(cells, cell, prefix, depth=0):
+    if depth > 20:
+        raise MeasureError(f"the netlist nests {cell} too deep")
+    for instance, master in cells.get(cell, []):
+        if master == MIM:
+            yield f"{prefix}.{instance}"
+        elif master in cells:
+            yield from mims_below(cells, master, f"{prefix}.{instance}", depth + 1)
+
+
+def array_capacitors(netlist_text):
+    """Flattened names of every kit MIM below the two arrays, whatever their devices are called."""
+    cells = subcircuits(netlist_text)
+    names = []
+    for cell, instance in ARRAY_CELLS.items():
+        if cell not in cells:
+            raise MeasureError(f"the netlist has no {cell}")
+        found = list(mims_below(cells, cell, instance))
+        if not found:
+            raise MeasureError(f"no {MIM} below {cell}")
+        names += found
+    return names
+
+
+def scaled_deck(deck_text, capacitors, header, netlist, root):
+    """The noise deck with the signoff header, the netlist and the array capacitors scaled."""
+    marker = "print scaled_capacitors > noise_scaled.txt"
+    if deck_text.count(marker) != 1:
+        raise MeasureError("the noise deck has no single scaled_capacitors print")
+    lines = [f"let scaled_capacitors = {len(capacitors)}"]
+    for name in capacitors:
+        lines.append(f"let value = @c.{name}.c1[capacitance]")
+        lines.append(f"alter @c.{name}.c1[capacitance] = value*{SCALE}")
+    text = deck_text.replace(marker, "\n".join(lines) + "\n" + marker)
+    title, body = text.split("\n", 1)
+    body = body.replace(".include ../circuits/", f".include {root}/circuits/")
+    body = body.replace(".include receiver_stimulus.inc", f".include {root}/benches/receiver_stimulus.inc")
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+
+
+def simulate():
+    """Writes and runs the deck of a command bench in the run folder."""
+    folder = run_folder()
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing.args[0]} is not set") from None
+    try:
+        capacitors = array_capacitors(Path(netlist).read_text())
+        deck_text = DECK.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {error.filename}: {error.strerror}") from None
+    deck = folder / "noise.sp"
+    deck.write_text(scaled_deck(deck_text, capacitors, header, netlist, DECK.parent.parent))
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    with open(folder / "noise.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = (folder / "noise.log").read_text()
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed: {errors[0] if errors else done.returncode}")
+    return len(capacitors)
+
+
 def measure():
     folder = run_folder()
+    scaled = read_printout(folder / "noise_scaled.txt")
+    if scaled.get("scaled_capacitors", 0) < len(ARRAY_CELLS):
+        raise MeasureError("the baseband run scaled no array capacitor")
     gain = read_printout(folder / "noise_gain.txt")
     if "frozen_gain" not in gain or gain["frozen_gain"] <= 0:
         raise MeasureError("noise_gain.txt has no positive frozen_gain")
-    return noise_figures(read_printout(folder / "noise_rf.txt"),
-                         read_printout(folder / "noise_bb.txt"), gain["frozen_gain"])
+    baseband = read_printout(folder / "noise_bb.txt")
+    figures = noise_figures(read_printout(folder / "noise_rf.txt"), baseband, gain["frozen_gain"])
+    write_breakdown(folder / "noise_breakdown.txt", baseband)
+    return figures
+
+
+def simulate_and_measure():
+    simulate()
+    return measure()
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure))
+    sys.exit(main(simulate_and_measure))

@@ -24,29 +24,57 @@ XMS2 st vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * LVT so that the kick begins near 1 V of supply
 XMS3 vp st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* header gate filters
+* In the frozen mixer phase a header's common-mode noise turns differential at the TIA, so each
+* line is low-pass filtered after its diode, with the capacitor to vdd so that the gates follow
+* the supply. The time constant runs from 95 ns at ss_cold to 147 ns at ff_hot, set mostly by
+* the MIM corners, for 15 to 19 dB at 10 MHz.
+* Through its resistor the line current would take about 300 ns to pull a filter down from vdd at
+* power-up, so an NMOS discharges it until a sense copy of a header unit outruns a pull-down from
+* vn, and then sits with 0 V on its gate.
+
 * lnta line
 * 21 kohm into the sink gate plus 1.8 pF is a 2 MHz low pass against core ripple and drain feedthrough
 XRL vn gate_lnta vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGL gate_lnta vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* twice MN1
-XMNL vbp_lnta gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* two and a half times MN1, 4.4 mA a path at tt, for the match at ff_hot with the ESD diodes in place
+XMNL lnta_diode gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one header unit as the diode, so the line copies the header exactly
-XMPL vbp_lnta vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 3.2 pF holds the gate to vdd at 10 MHz
-XCL vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XMPL lnta_diode lnta_diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2.6 kohm and 18 pF after the 2.6 kohm diode
+XRLF lnta_diode vbp_lnta vss sky130_fd_pr__res_high_po w=1.41 l=10
+XCLF vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
+* start-up pull-down, a tenth of a header unit against 2 uA
+XMLS lnta_sense vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLL lnta_sense vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLIP lnta_kick lnta_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLIN lnta_kick lnta_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLK vbp_lnta lnta_kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tia line
 XRT vn gate_tia vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGT gate_tia vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XMNT vbp_tia gate_tia vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPT vbp_tia vbp_tia vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCT vbp_tia vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* four times MN1 into two header units, which halves the line's noise at the headers
+XMNT tia_diode gate_tia vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPT tia_diode tia_diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 1.3 kohm and 38 pF after the 1.3 kohm diode, a low resistor for its own noise
+XRTF tia_diode vbp_tia vss sky130_fd_pr__res_high_po w=1.41 l=5
+XCTF vbp_tia vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=21
+* start-up pull-down, a fifth of a header unit against 4 uA
+XMTS tia_sense vbp_tia vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL tia_sense vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTIP tia_kick tia_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIN tia_kick tia_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTK vbp_tia tia_kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * park line
+* The park node's noise reaches no output, so the line runs at half a header unit's current.
 XRP vn gate_park vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGP gate_park vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XMNP vbp_park gate_park vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPP vbp_park vbp_park vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCPK vbp_park vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XMNP vbp_park gate_park vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* half a header unit, whose narrow width leaves the park header 4 to 6 % below the other lines
+XMPP vbp_park vbp_park vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 3.2 pF as two kit units
+XCPK vbp_park vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 m=2
 
 .ends bias_gen

@@ -9,7 +9,7 @@ XMh vv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58
 XMn park park vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=21 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMp park park vv vv sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* 4 pF decoupling, low impedance at the LO rate
-XCd park vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* 4 pF decoupling as three kit units, low impedance at the LO rate
+XCd park vss sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75 m=3
 
 .ends park_bias

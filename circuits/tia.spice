@@ -98,8 +98,8 @@ XT0n cn0 csel0 inn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 XT1n cn1 csel1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT2n cn2 csel2 inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* summing node caps, 2 pF for a low impedance at the LO rate
-XCsp inp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCsn inn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* summing node caps, 2 pF as two kit units each, for a low impedance at the LO rate
+XCsp inp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
+XCsn inn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
 
 .ends tia

@@ -1,0 +1,209 @@
+import math
+
+import pytest
+
+from baoweave_bench import noise
+from baoweave_bench.tone import MeasureError
+
+BIAS_CORE = "m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
+TIA_PAIR = "m.xdut.xti.xmnp.msky130_fd_pr__nfet_01v8_lvt"
+LNTA = "m.xdut.xa1.xu1.xmn.msky130_fd_pr__nfet_01v8_lvt"
+
+
+def printout(densities, frequency, power):
+    lines = [f"{name} = {value:.9e}" for name, value in densities.items()]
+    lines.append(f"onoise_spectrum = {math.sqrt(power):.9e}")
+    lines.append(f"frequency = {frequency:.6e}")
+    return lines
+
+
+def write(tmp_path, name, lines):
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return noise.read_printout(path)
+
+
+def rf_run(tmp_path):
+    """Sources 1 each, LNTA 2, TIA 3 and bias 4 in power: F_rf = 1 + 9/2."""
+    return write(tmp_path, "noise_rf.txt", printout({
+        "onoise_rs1": 1e-9, "onoise_rs1_thermal": 1e-9, "onoise_rs2": 1e-9,
+        f"onoise.{LNTA}": math.sqrt(2) * 1e-9,
+        f"onoise.{LNTA}.id": math.sqrt(2) * 1e-9,
+        f"onoise.{TIA_PAIR}": math.sqrt(3) * 1e-9,
+        f"onoise.{BIAS_CORE}": 2e-9,
+    }, 925e6, 11e-18))
+
+
+def baseband_run(tmp_path, bias=4.0, tia=1.0, lnta=50.0):
+    """Contributions as baseband noise factors, f being 4 c^2 f in power against 2 from the sources."""
+    def density(factor):
+        return 2 * noise.CONVERSION * math.sqrt(factor)
+    return write(tmp_path, "noise_bb.txt", printout({
+        "onoise_rs1": 1.0, "onoise_rs2": 1.0,
+        f"onoise.{BIAS_CORE}": density(bias),
+        f"onoise.{TIA_PAIR}": density(tia),
+        f"onoise.{LNTA}": density(lnta),
+    }, 10e6, 2 + 4 * noise.CONVERSION ** 2 * (bias + tia + lnta)))
+
+
+def test_sides_of_each_run():
+    assert noise.side("rs1", "rf") == "source"
+    assert noise.side(BIAS_CORE, "rf") == "rf"
+    assert noise.side(TIA_PAIR, "rf") == "rf"
+    assert noise.side(BIAS_CORE, "baseband") == "baseband"
+    assert noise.side(TIA_PAIR, "baseband") == "baseband"
+    assert noise.side("r.xdut.xlo.xr1.rbody", "baseband") == "baseband"
+    assert noise.side(LNTA, "baseband") == "array"
+    assert noise.side("r.xdut.xa2.xu3.xrf.rbody", "baseband") == "array"
+    with pytest.raises(ValueError):
+        noise.side(BIAS_CORE, "if")
+
+
+def test_noise_factor_from_known_contributions(tmp_path):
+    figures = noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path), frozen_gain=100)
+    assert figures["rf_factor"] == pytest.approx(5.5, rel=1e-6)
+    assert figures["baseband_factor"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["bias_factor"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(5.5 * math.pi ** 2 / 8 + 5), abs=1e-6)
+    assert figures["implied_gain_db"] == pytest.approx(20 * math.log10(100 * math.sqrt(2) / math.pi))
+
+
+def test_bias_and_tia_counted_at_baseband_and_array_left_out(tmp_path):
+    base = noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path), 100)
+    more_bias = noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path, bias=8.0), 100)
+    more_tia = noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path, tia=2.0), 100)
+    more_lnta = noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path, lnta=500.0), 100)
+    assert more_bias["baseband_factor"] - base["baseband_factor"] == pytest.approx(4.0, rel=1e-6)
+    assert more_tia["baseband_factor"] - base["baseband_factor"] == pytest.approx(1.0, rel=1e-6)
+    assert more_lnta["baseband_factor"] == pytest.approx(base["baseband_factor"], rel=1e-9)
+
+
+def test_swapped_printouts_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.noise_figures(baseband_run(tmp_path), rf_run(tmp_path), 100)
+
+
+def test_printout_without_frequency_fails(tmp_path):
+    values = rf_run(tmp_path)
+    del values["frequency"]
+    with pytest.raises(MeasureError):
+        noise.noise_figures(values, baseband_run(tmp_path), 100)
+
+
+def test_breakdown_ranks_blocks_and_devices(tmp_path):
+    blocks, devices = noise.baseband_shares(noise.device_noise(baseband_run(tmp_path, bias=4.0, tia=1.0)))
+    assert [name for name, _ in blocks] == ["xbias", "xti"]
+    assert devices[0] == (BIAS_CORE, pytest.approx(4.0, rel=1e-6))
+    blocks, _ = noise.baseband_shares(noise.device_noise(baseband_run(tmp_path, bias=1.0, tia=4.0)))
+    assert [name for name, _ in blocks] == ["xti", "xbias"]
+
+
+def test_noise_sum_that_does_not_close_fails(tmp_path):
+    values = write(tmp_path, "rf.txt", ["onoise_rs1 = 1e-9", "onoise_spectrum = 3e-9"])
+    with pytest.raises(MeasureError):
+        noise.device_noise(values)
+
+
+def test_noise_without_source_fails(tmp_path):
+    values = write(tmp_path, "rf.txt", ["onoise_r.xdut.xa1.xu1.xrf.rbody = 1e-9", "onoise_spectrum = 1e-9"])
+    with pytest.raises(MeasureError):
+        noise.split_noise(noise.device_noise(values), "rf")
+
+
+@pytest.mark.parametrize("text", ["onoise_spectrum = abc\n", "Error: no such vector\n", "frequency 1e7\n"])
+def test_garbled_noise_printout_fails(tmp_path, text):
+    path = tmp_path / "rf.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        noise.read_printout(path)
+
+
+def test_missing_printout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        noise.measure()
+    (tmp_path / "noise_scaled.txt").write_text("scaled_capacitors = 3.4e1\n")
+    with pytest.raises(MeasureError):
+        noise.measure()
+    (tmp_path / "noise_gain.txt").write_text("frozen_gain = 1.2e2\n")
+    with pytest.raises(MeasureError):
+        noise.measure()
+
+
+def test_unscaled_baseband_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rf_run(tmp_path)
+    baseband_run(tmp_path)
+    (tmp_path / "noise_gain.txt").write_text("frozen_gain = 1.0e2\n")
+    (tmp_path / "noise_scaled.txt").write_text("scaled_capacitors = 0\n")
+    with pytest.raises(MeasureError):
+        noise.measure()
+
+
+def test_measure_prints_the_figures_and_writes_the_breakdown(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rf_run(tmp_path)
+    baseband_run(tmp_path)
+    (tmp_path / "noise_gain.txt").write_text("frozen_gain = 1.0e2\n")
+    (tmp_path / "noise_scaled.txt").write_text("scaled_capacitors = 3.4e1\n")
+    figures = noise.measure()
+    assert set(figures) >= {"nf_db", "rf_factor", "baseband_factor", "implied_gain_db"}
+    assert (tmp_path / "noise_breakdown.txt").read_text().splitlines()[1].startswith("xbias 4")
+
+
+SCHEMATIC = """
+.subckt slice_unit in out vss
+XCC out mix sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
+.ends slice_unit
+.subckt slice_array rf vss
+XCIN in rf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
+XU1 in o1 vss slice_unit
+XU2 in o2
++ vss slice_unit
+.ends slice_array
+"""
+
+EXTRACTED = """
+.subckt slice_array_p2 rf vss
+X70 in rf sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+Cw0 in vss 1.3e-15
+X12 a b sky130_fd_pr__cap_mim_m3_1 l=22 w=22 $ unit 3
+.ends slice_array_p2
+.subckt tia inp inn
+XCsp inp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
+.ends tia
+"""
+
+
+def test_array_capacitors_found_by_master_not_by_name():
+    assert noise.array_capacitors(SCHEMATIC + EXTRACTED) == [
+        "xdut.xa1.xcin", "xdut.xa1.xu1.xcc", "xdut.xa1.xu2.xcc", "xdut.xa2.x70", "xdut.xa2.x12"]
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED, SCHEMATIC.replace("sky130_fd_pr__cap_mim_m3_1", "cap")
+                                     + EXTRACTED])
+def test_array_without_capacitors_fails(netlist):
+    with pytest.raises(MeasureError):
+        noise.array_capacitors(netlist)
+
+
+def test_scaled_deck_includes_and_alters():
+    deck = "title\n.include ../circuits/rx_path.spice\n.include receiver_stimulus.inc\n.control\n" \
+           "print scaled_capacitors > noise_scaled.txt\n.endc\n.end\n"
+    text = noise.scaled_deck(deck, ["xdut.xa1.x70"], "/run/header.spice", "/run/cells.spice", "/project")
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".include /project/circuits/rx_path.spice" in lines
+    assert ".include /project/benches/receiver_stimulus.inc" in lines
+    assert "let scaled_capacitors = 1" in lines
+    assert "alter @c.xdut.xa1.x70.c1[capacitance] = value*92.5" in lines
+    with pytest.raises(MeasureError):
+        noise.scaled_deck(deck.replace("print scaled", "print other"), [], "h", "n", "/project")
+
+
+def test_simulate_without_signoff_settings_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError):
+        noise.simulate()
