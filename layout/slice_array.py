@@ -137,15 +137,22 @@ class Drawing:
 
 
 def draw_unit(layout, name, segment):
-    """One slice. segment None draws a dummy whose every terminal is on vss."""
+    """One slice. segment None draws a dummy, whose every net is on vss."""
     d = Drawing(layout, layout.create_cell(name))
     dummy = segment is None
+
+    # Dummies keep every shape of a unit but the three transistor cells. The nearest real
+    # transistor lies a unit pitch away, and 280 shorted dummy transistors cost the simulator
+    # as much time as the rest of the receiver.
+    def place_device(cell, x, y):
+        if not dummy:
+            d.place(cell, x, y)
 
     # mixer switches and their stubs into the channel
     # Every stub crosses the whole channel and only its via picks the track, so each unit sees the same wiring.
     for k, x in enumerate(SWITCH_X):
         y = SWITCH_Y
-        d.place("sa_switch", x, y)
+        place_device("sa_switch", x, y)
         d.box(MET1, x - 0.95, y - 2.345, x - 0.105, y - 2.045)
         d.box(MET1, x - 0.95, 0.75, x - 0.65, y - 2.045)
         d.via1(x - 0.8, VSS_Y if dummy else OUTPUT_Y[f"{segment}_b{k}"])
@@ -156,8 +163,8 @@ def draw_unit(layout, name, segment):
     d.box(MET2, 0.25, MIX_Y - 0.15, SWITCH_X[-1] + 0.4, MIX_Y + 0.15)
     if dummy:
         x = SWITCH_X[0]
-        d.box(MET1, x - 0.365, SWITCH_Y + 2.5, x - 0.105, MIX_Y + 0.15)
-        d.via1(x - 0.235, MIX_Y)
+        d.box(MET1, x - 0.95, SWITCH_Y - 2.345, x - 0.65, MIX_Y + 0.15)
+        d.via1(x - 0.8, MIX_Y)
 
     # mixer node down onto the coupling capacitor's bottom plate
     d.box(MET3, 2.0, CAP_Y + 10.7, 3.0, MIX_Y + 0.45)
@@ -165,7 +172,7 @@ def draw_unit(layout, name, segment):
 
     # LNTA NMOS, gate bars joined on the left
     x, y = NMOS_X, NMOS_Y
-    d.place("sa_nlnta", x, y)
+    place_device("sa_nlnta", x, y)
     d.box(MET1, x - 1.7, y - 1.45, x + 0.385, y - 1.16)
     d.box(MET1, x - 1.7, y + 1.16, x + 0.865, y + 1.45)
     d.box(MET1, x - 1.7, STUB_Y if dummy else IN_Y - 0.3, x - 1.41, y + 1.45)
@@ -184,7 +191,7 @@ def draw_unit(layout, name, segment):
 
     # LNTA PMOS in its own well at vddv
     x, y = PMOS_X, PMOS_Y
-    d.place("sa_plnta", x, y)
+    place_device("sa_plnta", x, y)
     d.box(NWELL, x - 2.245, y - 4.0, x + 2.245, y + 2.82)
     d.tap(x - 2.0, y - 3.8, x + 2.0, y - 3.39, "n")
     for i in (-3, -1, 1, 3):
@@ -267,7 +274,8 @@ def main():
     real_bottom, real_top = y0 + UNIT_H, y0 + (ROWS - 1) * UNIT_H
 
     # channel tracks past every unit
-    # In the dummy rows only the vss rail and the shields are tied, and the other tracks float.
+    # In the dummy rows every track is tied to vss at the trunk, because floating nets slow the
+    # simulation of the extracted array.
     for row in range(ROWS):
         base = y0 + row * UNIT_H
         real = 0 < row < ROWS - 1
@@ -276,21 +284,20 @@ def main():
         for y in SHIELD_Y:
             d.box(MET2, vss_x - 0.6, base + y - 0.15, x0 + width, base + y + 0.15)
             d.via2(vss_x, base + y)
-        left = {net: x - 0.4 for net, x in lo_x.items()} if real else {net: x0 for net in lo_x}
+        tie = vss_x - 0.6
+        left = {net: x - 0.4 for net, x in lo_x.items()} if real else {net: tie for net in lo_x}
         for net, y in LO_Y.items():
             d.box(MET2, left[net], base + y - 0.15, x0 + width, base + y + 0.15)
-            if real:
-                d.via2(lo_x[net], base + y)
+            d.via2(lo_x[net] if real else vss_x, base + y)
         for net, y in OUTPUT_Y.items():
             right = out_x[net] + 0.4 if real else x0 + width
-            d.box(MET2, x0, base + y - 0.15, right, base + y + 0.15)
-            if real:
-                d.via2(out_x[net], base + y)
-        d.box(MET2, in_x - 0.4 if real else x0, base + IN_Y - 0.2, x0 + width, base + IN_Y + 0.2)
-        d.box(MET2, vddv_x - 0.6 if real else x0, base + VDDV_RAIL[0], x0 + width, base + VDDV_RAIL[1])
-        if real:
-            d.via2(in_x, base + IN_Y)
-            d.via_row(d.via2, vddv_x - 0.4, vddv_x + 0.4, base + VDDV_Y, 0.5)
+            d.box(MET2, x0 if real else tie, base + y - 0.15, right, base + y + 0.15)
+            d.via2(out_x[net] if real else vss_x, base + y)
+        d.box(MET2, in_x - 0.4 if real else tie, base + IN_Y - 0.2, x0 + width, base + IN_Y + 0.2)
+        d.box(MET2, vddv_x - 0.6 if real else tie, base + VDDV_RAIL[0], x0 + width, base + VDDV_RAIL[1])
+        d.via2(in_x if real else vss_x, base + IN_Y)
+        d.via_row(d.via2, (vddv_x if real else vss_x) - 0.4, (vddv_x if real else vss_x) + 0.4,
+                  base + VDDV_Y, 0.5)
 
     for net, x in lo_x.items():
         d.box(MET3, x - 0.25, real_bottom, x + 0.25, real_top)
