@@ -6,9 +6,9 @@
 XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wide enough for 1.37 V of vddv at tt, small enough for the input capacitance
 XMP out in vddv vddv sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 3.3 kohm, 220 ohm per path for a 50 ohm match into the mixer load, lower costs noise
+* 3.0 kohm, 200 ohm per path, holds the match at ff_hot with the ESD diodes in place; lower costs noise
 * 1.41 um is a width the kit draws, and wider than 0.69 um for unit-to-unit matching
-XRF out in vss sky130_fd_pr__res_high_po w=1.41 l=13.14
+XRF out in vss sky130_fd_pr__res_high_po w=1.41 l=11.8
 * coupling to the mixer
 * 1 pF, 170 ohm per unit at 915 MHz, small against the baseband load
 XCC out mix sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -24,7 +24,7 @@ DEVICES = {
     "sa_switch": "sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 1 guard 0 topc 0 botc 1",
     "sa_nlnta": "sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 4 guard 0",
     "sa_plnta": "sky130_fd_pr__pfet_01v8_lvt w 5 l 0.35 nf 6 guard 0 topc 1 botc 0",
-    "sa_feedback": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 13.14 guard 0",
+    "sa_feedback": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 11.8 guard 0",
     "sa_couple": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
     "sa_cap30": "sky130_fd_pr__cap_mim_m3_1 w 30 l 30",
     "sa_header": "sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 35 guard 0",
