@@ -79,3 +79,7 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/slice_array_png.py
+
+# block benches at the crossed corners on a copy of the commit, recorded in doc/records
+crossed-corners: venv
+	SIGNOFF=$(SIGNOFF) sweeps/crossed_corners.sh

@@ -16,6 +16,12 @@ F_RF = 925e6
 F_IF = 10e6
 SOURCES = ("rs1", "rs2")
 ARRAYS = ("xa1", "xa2")
+# blocks whose noise enters ahead of the mixer
+RF_BLOCKS = ARRAYS + ("xesd1", "xesd2", "xlo")
+# bias_gen devices that only feed the LNTA headers; the core feeds every line and counts on both sides
+LNTA_LINE = ("xrl", "xcgl", "xmnl", "xmpl", "xrlf", "xclf", "xmls", "xmll", "xmlip", "xmlin", "xmlk")
+BASEBAND_LINES = ("xrt", "xcgt", "xmnt", "xmpt", "xrtf", "xctf", "xmts", "xmtl", "xmtip", "xmtin",
+                  "xmtk", "xrp", "xcgp", "xmnp", "xmpp", "xcpk")
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 ARRAY_CELLS = {"slice_array": "xdut.xa1", "slice_array_p2": "xdut.xa2"}
@@ -79,22 +85,31 @@ def block(device):
 
 
 def side(device, run):
-    """Where a device's noise is counted in the RF or the baseband run.
+    """Where a device's noise is counted: "rf" in the RF run, "baseband" in the baseband run.
 
-    In the baseband run the arrays' share stands for their RF noise, which the RF run already
-    counts, so it is set apart as "array" and left out of the sum.
+    Each device counts on the side where its noise enters: the arrays, the ESD diodes, the LO and
+    the LNTA header line ahead of the mixer, the routers, the TIA, the park bias and their header
+    lines behind it. The bias core feeds both and counts in both runs. In each run the devices of
+    the other side are set apart as "other"; the arrays' share of the baseband run, for example,
+    stands for their RF noise, which the RF run already holds.
     """
     if device in SOURCES:
         return "source"
-    if run == "rf":
-        return "rf"
-    if run != "baseband":
+    if run not in ("rf", "baseband"):
         raise ValueError(f"no run {run!r}")
-    return "array" if block(device) in ARRAYS else "baseband"
+    name = block(device)
+    line = device.split(".")[3] if name == "xbias" else ""
+    ahead = name in RF_BLOCKS or line in LNTA_LINE
+    behind = name not in RF_BLOCKS and line not in LNTA_LINE
+    if name == "xbias" and line not in LNTA_LINE + BASEBAND_LINES:
+        ahead = behind = True
+    if run == "rf":
+        return "rf" if ahead else "other"
+    return "baseband" if behind else "other"
 
 
 def split_noise(devices, run):
-    parts = {"source": 0.0, "rf": 0.0, "baseband": 0.0, "array": 0.0}
+    parts = {"source": 0.0, "rf": 0.0, "baseband": 0.0, "other": 0.0}
     for device, power in devices.items():
         parts[side(device, run)] += power
     if parts["source"] <= 0:

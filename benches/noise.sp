@@ -7,13 +7,14 @@ Baoweave DSB noise figure estimate, mixer frozen in phase 0, both paths in phase
 * F = (pi^2/8) F_rf + N_bb / (2 c^2 N_src)
 *   folding factor pi^2/8: harmonic folding of RF-side noise in a 25 % four-phase mixer
 *   conversion factor c = sqrt(2)/pi: differential IF current per frozen-phase current, per sideband
-*   F_rf: every device but the source resistors, at the summing node at 925 MHz, normal capacitors
-*   N_bb, N_src: every device but the source resistors and the two arrays, and the source resistors,
-*   at the I output at 10 MHz, with the RF coupling and bypass capacitors scaled by 92.5 so their
-*   reactance is that at 925 MHz
-* The arrays' share of the baseband run stands for their RF noise, which F_rf already holds. The
-* bias generator is counted in both runs, because its core feeds the LNTA headers and the TIA and
-* park headers alike, which overstates the estimate slightly.
+*   F_rf: source and RF-side devices at the summing node at 925 MHz, normal capacitors
+*   N_bb, N_src: baseband devices and source resistors at the I output at 10 MHz, with the RF
+*   coupling and bypass capacitors scaled by 92.5 so their reactance is that at 925 MHz
+* Each device counts on the side where its noise enters. The arrays, the ESD diodes, the LO and
+* the LNTA header line are RF-side, and their share of the baseband run only repeats their RF
+* noise. The routers, the TIA, the park bias and their header lines are baseband, and their
+* 925 MHz noise at the summing node is not downconverted RF. The bias core feeds both sides and
+* is counted in both runs, which overstates the estimate slightly.
 .param vs=0 rf2_phase=0 ripple=0 ramp=0 clocks=1
 .param code1=0 code2=0 park1=0 park2=0 rsel=7 csel=0 walk_on=0
 

@@ -34,16 +34,19 @@ XMS3 vp st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * vn, and then sits with 0 V on its gate.
 
 * lnta line
-* 21 kohm into the sink gate plus 1.8 pF is a 2 MHz low pass against core ripple and drain feedthrough
+* 21 kohm into the sink gate against drain feedthrough
+* The LNTA and park lines keep 0.2 pF here. Each picofarad on vn slows the core's last approach,
+* which set the start-up time at ff_hot with 1.62 V. The LNTA line's noise reaches the outputs
+* only at RF, and the park line's reaches none.
 XRL vn gate_lnta vss sky130_fd_pr__res_high_po w=0.35 l=20
-XCGL gate_lnta vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCGL gate_lnta vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * two and a half times MN1, 4.4 mA a path at tt, for the match at ff_hot with the ESD diodes in place
 XMNL lnta_diode gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one header unit as the diode, so the line copies the header exactly
 XMPL lnta_diode lnta_diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 2.6 kohm and 18 pF after the 2.6 kohm diode
+* 2.6 kohm and 9 pF after the 2.6 kohm diode
 XRLF lnta_diode vbp_lnta vss sky130_fd_pr__res_high_po w=1.41 l=10
-XCLF vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
+XCLF vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 * start-up pull-down, a tenth of a header unit against 2 uA
 XMLS lnta_sense vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLL lnta_sense vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -70,7 +73,7 @@ XMTK vbp_tia tia_kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * park line
 * The park node's noise reaches no output, so the line runs at half a header unit's current.
 XRP vn gate_park vss sky130_fd_pr__res_high_po w=0.35 l=20
-XCGP gate_park vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCGP gate_park vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMNP vbp_park gate_park vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * half a header unit, whose narrow width leaves the park header 4 to 6 % below the other lines
 XMPP vbp_park vbp_park vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -8,6 +8,8 @@ from baoweave_bench.tone import MeasureError
 BIAS_CORE = "m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
 TIA_PAIR = "m.xdut.xti.xmnp.msky130_fd_pr__nfet_01v8_lvt"
 LNTA = "m.xdut.xa1.xu1.xmn.msky130_fd_pr__nfet_01v8_lvt"
+LNTA_LINE = "m.xdut.xbias.xmnl.msky130_fd_pr__nfet_01v8"
+TIA_LINE = "m.xdut.xbias.xmnt.msky130_fd_pr__nfet_01v8"
 
 
 def printout(densities, frequency, power):
@@ -24,7 +26,7 @@ def write(tmp_path, name, lines):
 
 
 def rf_run(tmp_path):
-    """Sources 1 each, LNTA 2, TIA 3 and bias 4 in power: F_rf = 1 + 9/2."""
+    """Sources 1 each, LNTA 2, TIA 3 and bias core 4 in power: F_rf = 1 + 6/2, the TIA set apart."""
     return write(tmp_path, "noise_rf.txt", printout({
         "onoise_rs1": 1e-9, "onoise_rs1_thermal": 1e-9, "onoise_rs2": 1e-9,
         f"onoise.{LNTA}": math.sqrt(2) * 1e-9,
@@ -48,23 +50,31 @@ def baseband_run(tmp_path, bias=4.0, tia=1.0, lnta=50.0):
 
 def test_sides_of_each_run():
     assert noise.side("rs1", "rf") == "source"
+    assert noise.side(LNTA, "rf") == "rf"
+    assert noise.side(LNTA_LINE, "rf") == "rf"
+    assert noise.side("r.xdut.xesd1.xdn.d1", "rf") == "rf"
+    assert noise.side(TIA_PAIR, "rf") == "other"
+    assert noise.side(TIA_LINE, "rf") == "other"
+    assert noise.side("m.xdut.xp1.xr8.xp00.msky130_fd_pr__nfet_01v8_lvt", "rf") == "other"
     assert noise.side(BIAS_CORE, "rf") == "rf"
-    assert noise.side(TIA_PAIR, "rf") == "rf"
     assert noise.side(BIAS_CORE, "baseband") == "baseband"
     assert noise.side(TIA_PAIR, "baseband") == "baseband"
-    assert noise.side("r.xdut.xlo.xr1.rbody", "baseband") == "baseband"
-    assert noise.side(LNTA, "baseband") == "array"
-    assert noise.side("r.xdut.xa2.xu3.xrf.rbody", "baseband") == "array"
+    assert noise.side(TIA_LINE, "baseband") == "baseband"
+    assert noise.side("m.xdut.xpark.xmn.msky130_fd_pr__nfet_01v8_lvt", "baseband") == "baseband"
+    assert noise.side(LNTA, "baseband") == "other"
+    assert noise.side("r.xdut.xa2.xu3.xrf.rbody", "baseband") == "other"
+    assert noise.side(LNTA_LINE, "baseband") == "other"
+    assert noise.side("r.xdut.xlo.xr1.rbody", "baseband") == "other"
     with pytest.raises(ValueError):
         noise.side(BIAS_CORE, "if")
 
 
 def test_noise_factor_from_known_contributions(tmp_path):
     figures = noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path), frozen_gain=100)
-    assert figures["rf_factor"] == pytest.approx(5.5, rel=1e-6)
+    assert figures["rf_factor"] == pytest.approx(4.0, rel=1e-6)
     assert figures["baseband_factor"] == pytest.approx(5.0, rel=1e-6)
     assert figures["bias_factor"] == pytest.approx(4.0, rel=1e-6)
-    assert figures["nf_db"] == pytest.approx(10 * math.log10(5.5 * math.pi ** 2 / 8 + 5), abs=1e-6)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(4.0 * math.pi ** 2 / 8 + 5), abs=1e-6)
     assert figures["implied_gain_db"] == pytest.approx(20 * math.log10(100 * math.sqrt(2) / math.pi))
 
 
@@ -207,3 +217,22 @@ def test_simulate_without_signoff_settings_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError):
         noise.simulate()
+
+
+def test_lnta_line_names_are_devices_of_that_line():
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "circuits" / "bias_gen.spice").read_text().lower()
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line[:1] == "x"}
+    assert set(noise.LNTA_LINE) <= set(lines)
+    assert all(not name.startswith(("xrt", "xmt", "xct", "xmn1")) for name in noise.LNTA_LINE)
+    assert "vbp_lnta" in lines["xrlf"] and "vbp_lnta" in lines["xmlk"]
+
+
+def test_every_bias_device_has_a_side():
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "circuits" / "bias_gen.spice").read_text().lower()
+    names = [line.split()[0] for line in text.splitlines() if line[:1] == "x"]
+    lines = set(noise.LNTA_LINE) | set(noise.BASEBAND_LINES)
+    core = [name for name in names if name not in lines]
+    assert set(core) == {"xmn1", "xmn2", "xmp1", "xmp2", "xr1", "xcn", "xcp", "xms1", "xms2", "xms3"}
+    assert lines <= set(names)
