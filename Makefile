@@ -29,14 +29,14 @@ test: circuits venv
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the notch at the typical corner
-notch: circuits venv
-	@echo "notch: two 280 ns transients of the whole receiver at tt, about 15 minutes on one core"
+notch: circuits layout venv
+	@echo "notch: two 280 ns transients of the whole receiver at tt, about half an hour of one core"
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(CONFIG) notch --corner tt; status=$$?; \
 	echo "notch: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # one bench at one corner, e.g. make sim BENCH=gain CORNER=ss_cold
-sim: circuits venv
+sim: circuits layout venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole sign-off, every configuration
@@ -45,14 +45,15 @@ signoff: circuits layout venv
 	  $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # notch with fixed-seed mismatch at the extreme corners, about two CPU hours, recorded in doc/records
-notch-mismatch: circuits venv
+notch-mismatch: circuits layout venv
 	mkdir -p doc/records
-	status=0; { echo "# written by make notch-mismatch on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
-	  echo "# notch with 4 fixed-seed mismatch samples"; } > doc/records/notch_mismatch.txt; \
+	status=0; record=build/notch_mismatch.txt; \
+	{ echo "# written by make notch-mismatch on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
+	  echo "# notch with 4 fixed-seed mismatch samples, path 1 extracted, path 2 schematic"; } > $$record; \
 	for corner in ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) notch --corner $$corner --samples 4 \
-	    --out build/signoff/notch_mismatch_$$corner >> doc/records/notch_mismatch.txt 2>&1 || status=1; \
-	done; cat doc/records/notch_mismatch.txt; exit $$status
+	    --out build/signoff/notch_mismatch_$$corner >> $$record 2>&1 || status=1; \
+	done; cp $$record doc/records/notch_mismatch.txt; cat $$record; exit $$status
 
 # notch code pair from the model's search
 codes: venv

@@ -140,22 +140,22 @@ def test_missing_printout_fails(tmp_path, monkeypatch):
         noise.measure()
 
 
-def test_unscaled_baseband_run_fails(tmp_path, monkeypatch):
+def prepared_run(tmp_path, monkeypatch, scaled):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     rf_run(tmp_path)
     baseband_run(tmp_path)
     (tmp_path / "noise_gain.txt").write_text("frozen_gain = 1.0e2\n")
-    (tmp_path / "noise_scaled.txt").write_text("scaled_capacitors = 0\n")
+    (tmp_path / "noise_scaled.txt").write_text(f"scaled_capacitors = {scaled}\n")
+
+
+def test_unscaled_baseband_run_fails(tmp_path, monkeypatch):
+    prepared_run(tmp_path, monkeypatch, scaled=0)
     with pytest.raises(MeasureError):
         noise.measure()
 
 
 def test_measure_prints_the_figures_and_writes_the_breakdown(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    rf_run(tmp_path)
-    baseband_run(tmp_path)
-    (tmp_path / "noise_gain.txt").write_text("frozen_gain = 1.0e2\n")
-    (tmp_path / "noise_scaled.txt").write_text("scaled_capacitors = 3.4e1\n")
+    prepared_run(tmp_path, monkeypatch, scaled="3.4e1")
     figures = noise.measure()
     assert set(figures) >= {"nf_db", "rf_factor", "baseband_factor", "implied_gain_db"}
     assert (tmp_path / "noise_breakdown.txt").read_text().splitlines()[1].startswith("xbias 4")
