@@ -21,10 +21,11 @@ xsw0 mix lo0 mix vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd
 xsw1 mix lo1 mix vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6
 xsw2 mix lo2 mix vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6
 xsw3 mix lo3 mix vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.6 ps=300.6
-cw0 lo0 0 100f
-cw1 lo1 0 100f
-cw2 lo2 0 100f
-cw3 lo3 0 100f
+* both arrays' extracted LO lines, 187 fF each, and the wiring estimate of baoweave_rx
+cw0 lo0 0 430f
+cw1 lo1 0 430f
+cw2 lo2 0 430f
+cw3 lo3 0 430f
 
 .control
 set num_threads=1
