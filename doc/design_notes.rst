@@ -1,12 +1,13 @@
 Design notes
 ============
 
-These notes keep what went wrong while the receiver was built, why, and what was changed. Every
-figure is a schematic simulation, at the typical corner unless a note names another. Figures of the
-design as it stands come from the CI run of ``signoff run signoff/baoweave.toml`` on commit 71f9629,
-or for block benches without a row from ``signoff sim signoff/baoweave.toml BENCH`` at each corner
-on the same commit. Figures of a failure come from ``signoff sim`` runs of the named bench on the
-intermediate design, which was then changed.
+These notes keep what went wrong while the receiver was built, why, and what was changed. Figures
+are at the typical corner unless a note names another, and each says whether it comes from the
+schematic or from path 1's extracted array. The sections up to "Netlists and decks" describe the
+first circuits, and their figures come from the CI run of ``signoff run signoff/baoweave.toml`` on
+commit 71f9629 (schematic), or for block benches without a row from ``signoff sim`` at each corner
+on the same commit. The later sections name their own runs. Figures of a failure come from
+``signoff sim`` runs of the named bench on the intermediate design, which was then changed.
 
 Simulation cost
 ---------------
@@ -151,3 +152,247 @@ Netlists and decks
   instance names with ``{$path}.{$cap}``.
 - ``meas`` in a control block prints its own ``name = value`` line, which sign-off reads as a
   figure. Only figures with a row are judged, so these extra lines do no harm.
+
+Kit devices in the array
+------------------------
+
+The first array used a res_high_po 1 µm wide for the unit feedback resistor, which the kit neither
+draws nor extracts. It is now 1.41 µm wide, the widest of the kit's widths that keeps the unit
+small, and the wider of the two candidates for unit-to-unit matching. Its value moved from 3.3 kΩ
+to 3.0 kΩ for the match (below).
+
+MIM capacitors above 30 × 30 µm are not kit devices either. The input capacitor is 16 units of
+30 × 30 µm (29 pF) and the array's decoupling 6 units (11 pF), in the schematic as ``m=``
+arrays and in the layout as blocks of units. The same split was made in ``tia``, ``park_bias`` and
+``bias_gen``. The input capacitor's bottom plate (met3) faces the antenna pin. Its 0.22 pF to
+substrate (from the extraction) then joins the ESD and pad capacitance, which the match has to
+carry anyway, and the LNTA gates see only the top plate. Moving the plate to the gate side gives
+the same match within a few tenths of an ohm, because the 6 Ω of the capacitor separates the two
+nodes.
+
+ESD at the antenna pins
+-----------------------
+
+Each antenna pin has a primary diode pair in ``rf_esd``: an N+/p-well diode to vss
+(100 µm², five stripes) and a P+/n-well diode to vdd (160 µm², four stripes), 0.23 pF together at
+the grounded pin. The supply clamp is the pad ring's. Note that the kit's P+/n-well model gave
+about 100 times its junction capacitance in ``.ac`` at some areas (45, 60, 90 and 120 µm²) and
+the expected value at the areas beside them. The sizes used were checked over 0 to 1.98 V of bias.
+
+With the diodes and the plate in place the in-phase return loss at ff_hot fell from 10.9 dB to
+9.75 dB on path 2 (``gain``, schematic, on the working design after commit d8d2e6c). The pin's
+capacitance is in parallel with the LNTA's input resistance, and at ff_hot that resistance is
+highest, because the feedback resistors are at their high corner and the constant-gm bias lowers
+Gm with them. The match improves as the parallel resistance falls. Three designs were run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Return loss at ff_hot, path 2
+     - Noise figure estimate, ss_cold, 85 °C
+   * - 3.3 kΩ, LNTA line at 2 × MN1
+     - 9.75 dB (``gain``, schematic)
+     - not run with the ESD diodes
+   * - 3.3 kΩ, LNTA line at 2.5 × MN1
+     - 10.7 dB (150 ns match deck, schematic), 9.46 dB (``gain``, extracted, after the bias
+       line filters)
+     - 8.39 dB (extracted)
+   * - 3.0 kΩ, LNTA line at 2.5 × MN1
+     - 10.9 dB (150 ns match deck, schematic)
+     - 8.74 dB (schematic), 8.91 dB (extracted)
+
+The 150 ns match deck is the gain deck cut to 60 RF periods after the 80 ns of settling, on
+scratch copies of the circuits. The extracted figures come from ``signoff sim`` on commit d294022.
+A 2.9 kΩ resistor reached 11.5 dB but put the noise estimate at ss_cold to 9.5 dB. The array
+keeps 3.0 kΩ, and the LNTA line runs at 2.5 times MN1, which costs 4.4 mW at tt (36 mW in all).
+A further 12 % of LNTA current bought only 0.06 dB of noise and was not kept.
+
+Noise estimate and the bias lines
+---------------------------------
+
+The first estimate filed the bias generator with the RF side, so in the baseband run its noise
+was counted nowhere. Recounted from the same ``.noise`` output with the TIA and park lines at
+baseband, the first circuits gave 13.9 to 16.0 dB against the 9 dB row, and 96 % of the baseband
+factor at ss_cold came from the bias generator (the TIA line's sink, its gate resistor and its
+diode). In the frozen mixer phase one summing node sees the LNTAs and its partner only
+capacitance, so the common-mode noise of the TIA header turns differential.
+
+The fix is at the source. The TIA line runs at twice the current into two header units, which
+halves its noise at the headers, and a filter of 1.3 kΩ and 38 pF follows its diode, with the
+capacitor to vdd. Its time constant is 95 ns at ss_cold and 147 ns at ff_hot (15 to 19 dB at
+10 MHz), within the 150 ns that start-up allows. The LNTA line has a smaller filter, and the park
+line runs at half current, because its noise reaches no output. Each filter has a pull-down that
+discharges it at power-up until a sense copy of a header unit outruns a pull-down from the core,
+because the line current alone took about 300 ns to pull a filter down from vdd.
+
+The estimate counts every device on the side where its noise enters. The arrays, the ESD diodes,
+the LO and the LNTA header line are RF-side. The routers, the TIA, the park bias and their header
+lines are baseband. The bias core feeds both sides and counts in both runs, which overstates the
+estimate slightly. A first version of the new count took every device into the RF run as well,
+which counted the TIA and the routers twice (their 925 MHz noise at the summing node added 0.87
+to the RF factor at ss_cold) and read 9.0 to 9.2 dB there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, -20 / 85 °C
+     - First circuits, bias at RF only
+     - First circuits, recounted
+     - Now, extracted array
+   * - tt
+     - 6.31 / 6.72 dB
+     - 14.62 / 14.60 dB
+     - 7.43 / 7.72 dB
+   * - ss_cold
+     - 7.33 / 7.56 dB
+     - 15.99 / 15.86 dB
+     - 8.84 / 8.91 dB
+   * - ff_hot
+     - 6.15 / 6.65 dB
+     - 13.90 / 14.13 dB
+     - see the README
+
+The first two columns are schematic runs of ``noise`` on the circuits of commit d8d2e6c with the ESD
+and path 2 loads added, the last column ``signoff sim`` on commit d294022. The ss_cold margin is
+0.09 dB. Without any bias noise the estimate at ss_cold would sit near 8.2 dB, so the
+architecture's 7 dB target is out of reach at that corner. Noise is an estimate from ``.noise``.
+
+Start-up
+--------
+
+The filters first ran start-up past 1 µs (1.05 to 1.39 µs), because the line current slewed tens
+of picofarads through about 1.2 V. The pull-downs cut that. At ff_hot with 1.62 V the receiver
+then settled in 1061 ns. The last node was the TIA header line, which followed a slow final
+approach of the bias core, and each picofarad on the core's gate node slowed it. The LNTA and park
+lines' sink-gate capacitors went from 1.8 pF to 0.2 pF, which costs no counted noise, and the LNTA
+filter from 18 pF to 9 pF. Start-up at ff_hot is now 860 ns at 1.98 V and 905 ns at 1.62 V
+(extracted, ``signoff sim`` on commit d294022). The project row ``startup_low_supply`` keeps the
+1.62 V case.
+
+LO drivers and the extracted LO lines
+-------------------------------------
+
+Each LO line carries 187 fF inside the drawn array, because it runs the full row past every unit
+between grounded shields, and path 2 carries the same from the extraction. With the wiring
+estimate of ``baoweave_rx`` that is about 0.43 pF a line, against about 0.25 pF on the schematic.
+The first clean-clone CI run with path 1 extracted (commit 0818dce, stopped before its end) showed
+the receiver dead at ss_cold: the conversion gain was -24.9 dB, the notch 11.5 dB and the supply
+rejection 20.8 dB, while tt and ff_hot held (41.1 and 42.2 dB of gain). The 25 % pulses reached
+only 1.17 V into the real LO lines at ss_cold, against 1.48 V with the schematic array. With the
+switch sources at the 0.58 V summing node the LVT switches then barely conducted. The LO bench had
+its own 100 fF load a line and did not see it, and the LNTA block bench (34 mS at ss_cold) holds the
+mixer in one phase with static levels. Every device of ``lo_gen`` is now twice as wide, which keeps
+its edge timing, and ``lo_phases`` loads each line with 430 fF. Its smallest gap is then 14.7 to
+31.3 ps over the three corners at both supply ends. The receiver's gain at ss_cold came back to
+36.6 dB and its supply rejection to 58.2 dB (``signoff sim`` on commit c516b34). The wider drivers
+and the heavier lines cost 3.3 mW at tt, which leaves the power at 39.3 mW against the 40 mW row.
+That margin, the 0.09 dB of the noise estimate at ss_cold and the 0.6 dB of the match at ff_hot
+are the thinnest in the design, and all three trade against the LNTA current.
+
+The drawn slice array
+---------------------
+
+``layout/slice_array.py`` draws the array with klayout.db. The devices come from the kit's Magic
+generators, written in batch into ``build/layout``. The units sit in a 3 × 5 grid inside a ring of
+20 dummy slices::
+
+    s8 s8 s4 s8 s8
+    s4 s2 s1 s2 s4
+    s8 s8 s4 s8 s8
+
+The 1-unit slice is in the centre, and every other segment takes pairs that are symmetric about
+the centre point and both axes, so all four segments share one centroid and linear gradients in x
+and y cancel. Every unit is drawn in the same orientation, without mirroring. The dummy ring gives
+every real unit the same neighbours for etch, wells and MIM plates. Every LO line and segment
+output runs the full row past every unit, and each unit reaches its track through stubs of the same
+length that cross the whole channel, with only the via choosing the track. The four LO lines
+extract to 187 to 190 fF and the outputs within a segment agree to about 3.5 %. Grounded shields
+between the LO tracks give every line the same neighbours. The coupling capacitors sit over the
+channel and cover every track alike. The input trunk runs between the supply trunks, which cut its
+coupling to lo0 from 7.0 fF to 1.3 fF.
+
+DRC and LVS failures on the way:
+
+- The 30 µm MIM units of the input and decoupling capacitors were stacked 0.4 µm apart (KLayout
+  capm.2a, Magic capm.2a, 15 and 60 errors). They now sit at a 31 µm pitch on one met3 plate.
+- The decoupling plates sat 0.7 µm above the top dummy row's plates (capm.2b, capm.11). The gap is
+  now 2.5 µm.
+- Each unit's via island to the coupling capacitor's top plate sat 0.52 µm from its bottom plate,
+  where 1.2 µm is needed (capm.2b_a). It is now centred in the 3.14 µm gap between the plates.
+- The analog configuration first listed the router, TIA, bias and park blocks as cells, and the
+  array's row was then judged on the schematic only. They now come in through ``[spice] include``.
+- The step measurement looked for ``v(xa.xu1.out)``, which an extracted array flattens to
+  ``v(xa.xu1_out)``. It now reads either.
+
+The first extracted array made a 280 ns receiver transient take about three times as long as the
+schematic. In a 40 ns cut of the gain deck the extracted array took 163 s, the schematic 75 s, the
+extracted array without its 280 shorted dummy transistors 80 s, and with its 44 floating tracks
+tied to vss 106 s. The dummies now keep every shape of a unit but the three transistor cells (the
+nearest real transistor is a unit pitch away), and the tracks of the dummy rows are tied to vss.
+
+Magic adds about 0.09 fF/µm² of plate overlap on top of each MIM's own value, 4.6 % more
+capacitance (1.32 pF across the input capacitor, 45 fF across each coupling capacitor). It looks
+like the tool counting the plates twice rather than a drawing fault. Path 2 carries the same
+amounts, so the two paths stay alike.
+
+The array is 74,836 µm² (``slice_array.area_um2``). A picture of it is in
+``doc/slice_array_layout.png``, made by ``make layout-png``.
+
+Path 2's loads
+--------------
+
+Path 2 keeps the array's schematic under the name ``slice_array_p2``, with loads taken from path
+1's extraction. ``make p2-loads`` runs ``signoff extract``, and ``tools/extracted_loads.py`` sums
+each net's capacitance: the array nets, the capacitance the extraction adds across the input
+capacitor, and for each segment the mean output, mixer and coupling-capacitor loads of its units.
+Coupling between two nets counts on both as a load to vss. ``tools/path2_netlist.py`` then writes
+``circuits/slice_array_p2.spice`` from the schematic and the table. The table
+``circuits/slice_array_p2.loads`` names the commit of its extraction. The segment outputs carry
+152 to 202 fF each inside the array, because every track runs the full row.
+
+Crossed corners
+---------------
+
+``make crossed-corners`` runs each block's shortest bench at twelve crossings of the
+specification's ranges, on a copy of the commit, and writes ``doc/records/crossed_corners.txt``.
+The crossings are ff hot at 1.62 V, ss hot at 1.98 V, sf and fs at both temperature ends and both
+supply ends, and ss and ff with resistors and capacitors at the other end. On commit d8d2e6c
+(schematic array, before the bias line filters) all 104 runs finished and no row was missed. The
+closest were the walk-mode input impedance (36.4 Ω at fs, 85 °C, 1.62 V, against 40 Ω) and the
+LO gap (5.05 ps at fs, -20 °C, 1.98 V). The high supply gives the smallest LO gap, and the low
+supply the least headroom. Note that the kit's fs corner makes the NMOS slow and the PMOS fast.
+
+The bias line filters then ran start-up at ff_hot with 1.62 V to 1061 ns, which was mended as
+described above. The supply crossings of the walk impedance, the LO gap and start-up are project
+rows (``walk_summing_impedance_supply``, ``lo_nonoverlap_supply``, ``startup_low_supply``). The
+skews can't be rows in the locked configuration, so the sweep keeps them.
+
+Slice walk on the extracted array
+---------------------------------
+
+At ss_cold the walk ratios on the extracted array are 5.5, 9.6 and 12.8 % for the 2, 4 and 8-unit
+segments (``signoff sim`` on commit c516b34), against 1.2, 1.9 and 6.5 % at worst on the first
+circuits' schematic. The 8-unit row is missed. The errors grow with the segment size about as
+(N - 1)·Zt/R1, which puts the unit's baseband source resistance R1 near 1.2 kΩ against about 5 kΩ
+in the plan. The 3.0 kΩ feedback resistor and the higher LNTA current lowered the unit's output
+resistance, and the summing-node impedance Zt (23 Ω at ss_cold, 30 Ω at ff_hot in walk mode) now
+weighs more. The walk-mode impedance can be lowered with wider R-bank switches (the crossed-corner
+runs showed 36.4 Ω falling to 31.6 Ω with the bit-2 switch at 32 µm) or more TIA current in walk
+mode. The rows at tt and ff_hot were not run, and ff_hot is expected to be worse.
+
+CI time
+-------
+
+With path 1 extracted, a 180 ns receiver transient takes about 12 CPU minutes, against about 5 on
+the schematic, and the ``walk`` bench runs four of them one after another. In the first clean-clone
+CI run of the extracted array (commit d294022) ``walk`` started only after ``notch``, ``gain`` and
+the mismatch samples of ``psrr`` had taken the cores, and its first transient alone took 12 minutes,
+so it would have passed its 40-minute limit. That run was stopped. The benches' limits are now
+80 minutes for ``walk``, 60 for ``notch`` and ``psrr`` and 45 for ``gain``. The next clean-clone
+run (commit 0818dce) spent about 30 minutes on ``notch``, ``gain`` and ``psrr`` before ``walk``
+began, and was stopped when it showed the receiver dead at ss_cold (see the LO drivers above). No whole CI run of the
+extracted array was completed in this session. From these runs a whole one is estimated at 80 to 90
+minutes on 8 cores, well over the 30 minutes aimed at and within CI's 120-minute limit.
+The walk bench is to become one sequenced run a corner,
+which is the largest saving in sight, and the dummy slices already carry no transistors.

@@ -131,8 +131,9 @@ shortest run that shows it, and each that held is kept here with the project's o
      - serious
      - Zin is taken at 925 MHz from the antenna pin voltage and the current in the 50 Ω source in
        both the in-phase and the notch runs, and held to 10 dB of return loss.
-     - Project rows ``input_match`` on ``gain`` (10.9 dB at ff_hot, met) and ``input_match_notch``
-       on ``notch`` (6.8 dB at ff_hot, open and on the pending list, see the design notes).
+     - Project rows ``input_match`` on ``gain`` and ``input_match_notch`` on ``notch``. With the
+       ESD diodes and path 1 extracted: 10.6 dB and 7.4 dB at ff_hot (CI run on 0818dce), the
+       second open and on the pending list (design notes).
    * - 14
      - The untrimmed notch is never simulated with mismatch, although it is the figure that
        matching decides.
@@ -140,4 +141,78 @@ shortest run that shows it, and each that held is kept here with the project's o
      - Fixed-seed mismatch samples of ``notch`` at ss_cold and ff_hot, as a make target whose
        output is recorded. About two CPU hours, too long for CI.
      - ``make notch-mismatch``, recorded in ``doc/records/notch_mismatch.txt``: the worst sample
-       gave 25.7 dB at ss_cold and 23.4 dB at ff_hot (schematic).
+       gave 25.7 dB at ss_cold and 23.4 dB at ff_hot on the first circuits (schematic). It has not
+       been run on the extracted array yet.
+
+Review of the first circuits
+----------------------------
+
+The first circuits were read as at a design review, with their netlists, benches and a clean-clone
+CI run. Each finding below was repaired in the circuits that followed. Findings on the weight error
+of the vector modulator, the CI time of the model and the sequencer, and the weight fit belong to
+the model and are not repaired yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - The unit feedback resistor was res_high_po 1 µm wide, a width the kit neither draws nor
+       extracts, so the drawn array could never match the schematic.
+     - serious
+     - 1.41 µm wide, 3.0 kΩ, match, gain, noise and notch rerun.
+     - ``lvs`` of ``signoff/slice_array.toml`` (resistor kind and size), and the receiver rows on
+       the extracted array.
+   * - 16
+     - Six MIM capacitors were larger than the kit's 30 × 30 µm unit, and the input capacitor's
+       bottom plate put about 0.2 pF on one path and not the other, which moved the notch by
+       about 2.4 dB.
+     - serious
+     - Arrays of kit units in schematic and layout. The bottom plate faces the pin. Path 2 takes
+       its loads, the plate among them, from path 1's extraction.
+     - ``drc`` and ``lvs`` of the drawn array; ``tests/test_extracted_loads.py`` and
+       ``tests/test_generated.py`` for path 2's loads; ``notch`` on the extracted array.
+   * - 17
+     - The antenna pins reached 30 thin-oxide gates a path through the input capacitor with no ESD
+       path.
+     - serious
+     - A primary diode pair at each pin (``rf_esd``, 0.23 pF). The supply clamp is the pad ring's.
+       The match was retuned with the diodes and the plate in place (design notes).
+     - ``input_match`` on ``gain`` at every corner; the return loss is open at ff_hot
+       (``signoff/pending``).
+   * - 18
+     - The noise estimate counted the bias generator at RF only, so in the baseband run it was
+       counted nowhere, and the row was met only because of that. Recounted, the estimate was 13.9
+       to 16.0 dB.
+     - serious
+     - Every device counted on the side where its noise enters, the bias core on both. The TIA
+       line's noise cut at its source by a larger line current and a header gate filter of 95 to
+       147 ns.
+     - ``noise`` at every corner and both temperature ends; ``tests/test_noise.py`` checks which
+       side each block and bias line counts on.
+   * - 19
+     - The code search's command line failed on every ``--phase`` value, a missing folder for
+       ``--write`` ended in a traceback, and an empty ``--write`` printed instead of refusing.
+     - minor
+     - The angle is parsed once by argparse, and bad input fails with a one-line error.
+     - ``tests/test_weights.py`` runs the command line at 30° and -60° and on five bad inputs.
+   * - 20
+     - On a fresh machine ``make test`` stopped on a missing pytest, and ``make notch`` simulated a
+       stale path-2 netlist after an edit and printed nothing for minutes.
+     - minor
+     - The Makefile builds its own venv with the pinned packages. Path 2's netlist depends on its
+       sources and its generator. ``make notch`` says what it runs and how long it took.
+     - ``.ci/run`` on a clean clone with an empty HOME; ``tests/test_generated.py``.
+   * - 21
+     - A symmetric baseband equivalent or a noise transient would replace the frozen-phase
+       ``.noise`` that the specification sets, and a transient precise to 0.5 dB would cost about
+       170 CPU minutes.
+     - medium
+     - The frozen-phase estimate stays, every device counted on its side, and the bias line's
+       noise made small before any cancellation.
+     - ``noise``.

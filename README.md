@@ -1,81 +1,104 @@
 # Baoweave
 
 Baoweave is a two-antenna receive front end for the 915 MHz ISM band, built from SKY130 1.8 V
-devices. It places a spatial notch on a blocker before any voltage gain: each antenna drives a
+devices. It places a spatial notch on a blocker before any voltage gain. Each antenna drives a
 segmented inverter LNTA, every segment has its own 4-phase passive mixer, and a static quadrant
 router sends each segment's current to the I+, Q+, I- or Q- summing node of one shared inverter TIA.
 The two paths' currents cancel at the TIA virtual ground, so the blocker never swings a
-high-impedance node. The notch is untrimmed: one code pair, found by the model's exhaustive search,
-serves every corner. The vector modulator follows the segmented constant-Gm design of "A 1 to 4 GHz
-reconfigurable 4x4 multi-beam MIMO receiver with segmented constant-Gm vector modulators and current
-summing at the TIA input" (Section III), scaled down to two elements at 915 MHz.
+high-impedance node. The notch is untrimmed, and one code pair, found by the model's exhaustive
+search, serves every corner. The vector modulator follows the segmented constant-Gm design of "A 1
+to 4 GHz reconfigurable 4x4 multi-beam MIMO receiver with segmented constant-Gm vector modulators
+and current summing at the TIA input" (Section III), scaled down to two elements at 915 MHz.
 
 ```
- rf1 ──Cin──► slice_array     ──segments 1,2,4,8──► rx_path (4 quadrant routers) ──┐
- rf2 ──Cin──► slice_array_p2  ──segments 1,2,4,8──► rx_path (4 quadrant routers) ──┤
-                  ▲ vddv header ◄── bias_gen ──► TIA headers, park_bias           │
- clk_i, clk_q ──► lo_gen ──lo0..lo3 (25 %)──► both arrays          ip qp in qn ◄──┘
+ rf1 ─ rf_esd ─ slice_array (drawn)  ─segments 1,2,4,8─► rx_path (4 quadrant routers) ──┐
+ rf2 ─ rf_esd ─ slice_array_p2        ─segments 1,2,4,8─► rx_path (4 quadrant routers) ──┤
+                  ▲ vddv header ◄── bias_gen ──► TIA headers, park_bias                  │
+ clk_i, clk_q ──► lo_gen ──lo0..lo3 (25 %)──► both arrays                 ip qp in qn ◄──┘
  rsel, csel, walk ──────────────────────────────────────► tia (I), tia (Q) ──► out_ip out_in out_qp out_qn
 ```
 
+## Ports of `baoweave_rx`
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `rf1`, `rf2` | in | antenna inputs, 50 Ω, AC-coupled on chip, each with a primary ESD diode pair to vdd and vss; the supply clamp belongs to the pad ring |
+| `clk_i`, `clk_q` | in | 915 MHz quadrature clocks, 50 % duty, 0 to vdd, clk_q lagging clk_i by 90° |
+| `out_ip`, `out_in`, `out_qp`, `out_qn` | out | differential I and Q outputs, for a 0.5 pF load each |
+| `p1_q0` … `p1_q7`, `p2_q0` … `p2_q7` | in | quadrant code of each path, two bits a segment, segment 1 in bits 1:0 up to segment 8 in bits 7:6 (0 to 3 for I+, Q+, I-, Q-) |
+| `p1_park0` … `p1_park3`, `p2_park0` … `p2_park3` | in | high sends that segment to the park node |
+| `rsel0` … `rsel2`, `csel0` … `csel2` | in | TIA feedback R and C codes, 7 the largest; rsel = 7 with csel = 0 is the top setting |
+| `walk` | in | slice-walk mode, which doubles the TIA current and forces the R code to 0 |
+| `vdd`, `vss` | supply | 1.8 V nominal, 1.62 to 1.98 V |
+
 ## Results
 
-The table comes from the whole sign-off run `signoff run signoff/baoweave.toml` on commit
-c195bef, at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C) and ff_hot (ff, 1.98 V,
-85 °C). Every figure is a schematic simulation with estimated wire loads, because nothing is drawn
-yet. The two rows marked † were added after that run, and their figures come from `signoff sim` at
-each corner on commit 4ff6dc4. The noise figure is an estimate from .noise with the mixer frozen in
-one phase, as the noise bench states. Its verdict was SIGNOFF FAIL only because the two pending-list
-entries below were not yet right (a stretch row listed as pending, and `input_match_notch` not
-listed).
+Path 1's slice array is simulated as extracted from its layout in every receiver bench, and path 2
+as its schematic with the loads of that extraction. The design was last changed by commit c516b34,
+which doubled the LO drivers after the first CI run with the extracted array found the receiver
+dead at ss_cold (see the design notes). No whole sign-off run of c516b34 was made in this session.
+Its figures come from `signoff sim` runs of single benches on c516b34 (marked c516b34), or from the
+clean-clone CI run of commit 0818dce, which was stopped after its `gain`, `notch` and `psrr` runs
+and differs from c516b34 only in the LO drivers and the LO bench's load (marked 0818dce). The
+noise figure is an estimate from `.noise` with the mixer frozen in one phase. The schematic column
+gives the first circuits' figures (CI run on commit e9b901b, estimated wire loads, no ESD diodes,
+3.3 kΩ feedback), for the rows that the drawn array touches.
 
-| Row | Limit | Worst | Corner | Status | Source |
+| Row | Limit | Worst, extracted | Corner | Run | Schematic, first circuits |
 |---|---|---|---|---|---|
-| `notch_depth_typical` | ≥ 20 dB | 26.0 dB | tt | met | schematic |
-| `notch_depth` | ≥ 20 dB | 24.8 dB | ff_hot | met | schematic |
-| `conversion_gain` | ≥ 26 dB | 36.9 dB | ss_cold | met | schematic |
-| `supply_rejection` | ≥ 40 dB | 57.9 dB | tt | met | schematic |
-| `supply_rejection_mismatch` | ≥ 40 dB | 49.1 dB | ss_cold, sample 1 | met | schematic |
-| `slice_walk_2` | ≤ 10 % | 1.2 % | ss_cold | met | schematic |
-| `slice_walk_4` | ≤ 10 % | 1.9 % | ff_hot | met | schematic |
-| `slice_walk_8` | ≤ 10 % | 6.5 % | ff_hot | met | schematic |
-| `noise_figure` (estimate) | ≤ 9 dB | 7.7 dB | ss_cold, 85 °C | met | schematic |
-| `power` | ≤ 40 mW | 30.5 mW | tt | met | schematic |
-| `tia_stability` | ≤ 15 % | 8.2 % | ss_cold | met | schematic |
-| `lnta_stability` | ≤ 15 % | 0 % | all | met | schematic |
-| `startup` | ≤ 1000 ns | 700 ns | ff_hot | met | schematic |
-| `model_gain_agreement` | ≤ 1 dB | | | not built | |
-| `in_notch_b1db` (stretch) | ≥ -25 dBm | | | not built | |
-| `sequencer_*` (six rows) | | | | not built | |
-| `quadrature_phase` (own) | ≤ 5° | 0.5° | tt | met | schematic |
-| `quadrature_balance` (own) | ≤ 0.5 dB | 0.09 dB | ff_hot | met | schematic |
-| `input_match` (own) | ≥ 10 dB | 10.9 dB | ff_hot | met | schematic |
-| `input_match_notch` (own) | ≥ 10 dB | 6.8 dB | ff_hot | missed, pending | schematic |
-| `lo_nonoverlap` (own) † | ≥ 0 ps | 11.0 ps | tt | met | schematic |
-| `walk_summing_impedance` (own) † | ≤ 40 Ω | 29.9 Ω | ff_hot | met | schematic |
+| `notch_depth_typical` | ≥ 20 dB | 29.8 dB | tt | 0818dce | 26.0 dB |
+| `notch_depth` | ≥ 20 dB | 26.7 dB | ff_hot | 0818dce (ss_cold 39.7 dB, c516b34) | 24.8 dB (ff_hot) |
+| `conversion_gain` | ≥ 26 dB | 36.6 dB | ss_cold | c516b34 | 36.9 dB |
+| `supply_rejection` | ≥ 40 dB | 52.2 dB | ff_hot | 0818dce (ss_cold 58.2 dB, c516b34) | |
+| `supply_rejection_mismatch` | ≥ 40 dB | not run on c516b34 | | | |
+| `slice_walk_2`, `_4`, `_8` | ≤ 10 % | 5.5, 9.6, 12.8 % (8 missed) | ss_cold only | c516b34 | 1.2, 1.9, 6.5 % |
+| `noise_figure` (estimate) | ≤ 9 dB | 8.91 dB | ss_cold, 85 °C | c516b34 | |
+| `power` | ≤ 40 mW | 39.3 mW | tt | c516b34 | |
+| `startup` | ≤ 1000 ns | 860 ns | ff_hot | c516b34 | |
+| `array_lnta_stability` | ≤ 15 % | 0 % | all | `signoff run signoff/slice_array.toml` on 0b23c74 | |
+| `model_gain_agreement` | ≤ 1 dB | not built | | | |
+| `in_notch_b1db` (stretch) | ≥ -25 dBm | not built | | | |
+| `sequencer_*` (six rows) | | not built | | | |
+| `input_match` (own) | ≥ 10 dB | 10.6 dB | ff_hot | 0818dce | |
+| `input_match_notch` (own) | ≥ 10 dB | 7.4 dB, missed | ff_hot | 0818dce | |
+| `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V | c516b34 | |
+| `startup_low_supply` (own) | ≤ 1000 ns | 905 ns | ff_hot, 1.62 V | c516b34 | |
 
-The notch was also run with 4 fixed-seed mismatch samples at each extreme corner (`make
-notch-mismatch`, schematic, commit 4ff6dc4, recorded in `doc/records/notch_mismatch.txt`). The
-worst sample gave 25.7 dB at ss_cold and 23.4 dB at ff_hot. This run is too long for CI.
+Rows marked "own" are the project's, beside the specification's locked rows. The rows not listed
+here (`tia_stability`, `lnta_stability`, `quadrature_phase`, `quadrature_balance`,
+`walk_summing_impedance` and its supply row) were not run on c516b34, and their blocks did not
+change since the first circuits, apart from the bias lines. Everything that is missed or not built
+yet is listed in `signoff/pending`. The notch with fixed-seed mismatch on the extracted array
+(`make notch-mismatch`) was not run in this session, and `doc/records/notch_mismatch.txt` still
+holds the first circuits' record.
 
-Rows marked "own" are the project's, beside the specification's locked rows. Everything that is
-missed or not built yet is listed in `signoff/pending`.
+## The drawn slice array
+
+The slice array of path 1 is drawn by `layout/slice_array.py` (klayout.db, with device cells from
+the kit's Magic generators) and checked by `signoff/slice_array.toml`: KLayout and Magic DRC, netgen
+LVS, capacitance extraction and the LNTA step on the extracted array. The 15 units sit in a 3 × 5
+common-centroid grid inside a ring of dummy slices, the 1-unit segment in the centre. The array
+covers 74,836 µm². Path 2 keeps the schematic, with loads taken from path 1's extraction.
+
+![slice array of path 1](doc/slice_array_layout.png)
 
 ## Use
 
 The project needs the sign-off command `signoff` (installed on the design machines under
-/opt/signoff), ngspice 45, the SKY130 PDK under `$PDK_ROOT`, GNU make, and Python 3 with NumPy and
-pytest. `.ci/run` installs the Python packages and runs everything below.
+/opt/signoff), ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, a Python
+with the klayout module in `$PYTHON_EXE`, GNU make and Python 3. The Makefile installs the pinned
+Python packages (NumPy, pytest) into a venv under `build/` itself, so HOME is never needed.
 
-The main job, the notch bench at the typical corner:
+The main job, the notch bench at the typical corner (two receiver transients, about half an hour
+of one core):
 
     make notch
 
-The tests of the model and of the bench measurements:
+The tests of the model, the generators and the bench measurements:
 
     make test
 
-One bench at one corner, and the whole sign-off (about half an hour on 8 cores):
+One bench at one corner, and the whole sign-off of both configurations:
 
     make sim BENCH=gain CORNER=ss_cold
     make signoff
@@ -83,14 +106,23 @@ One bench at one corner, and the whole sign-off (about half an hour on 8 cores):
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which CI prints.
 
+Longer runs are make targets whose results go to `doc/records/`: `make notch-mismatch` (the notch
+with fixed-seed mismatch at the extreme corners) and `make crossed-corners` (each block's shortest
+bench at twelve crossings of process, supply, temperature and passives). After a change to the
+layout, `make p2-loads` takes path 2's loads from a new extraction, and `make layout-png` redraws
+the picture above.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a file, the levels `rx_path` and `baoweave_rx` on top |
+| `circuits/` | one SPICE subcircuit a file, the levels `rx_path` and `baoweave_rx` on top, path 2's loads |
+| `layout/` | the klayout.db script of the slice array and its picture |
 | `benches/` | plain ngspice decks, one per sign-off bench, and the shared stimulus |
 | `baoweave_bench/` | the measurements run on the decks' output (tones, noise, settling) |
 | `baoweave_model/` | the Python model: constellation and notch code search |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | unit tests of the model and the measurements |
+| `tools/` | generators of path 2's schematic from path 1's extraction |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the crossed-corner configuration and its script |
+| `doc/` | design review, design notes, records of the long runs |
+| `tests/` | unit tests, and the planted faults in `tests/faults/` |
