@@ -54,7 +54,7 @@ gives the first circuits' figures (CI run on commit e9b901b, estimated wire load
 | `slice_walk_2`, `_4`, `_8` | ≤ 10 % | 5.5, 9.6, 12.8 % (8 missed) | ss_cold only | c516b34 | 1.2, 1.9, 6.5 % |
 | `noise_figure` (estimate) | ≤ 9 dB | 8.91 dB | ss_cold, 85 °C | c516b34 | |
 | `power` | ≤ 40 mW | 39.3 mW | tt | c516b34 | |
-| `startup` | ≤ 1000 ns | 860 ns | ff_hot | c516b34 | |
+| `startup` | ≤ 1000 ns | 860 ns | ff_hot only | c516b34 | |
 | `array_lnta_stability` | ≤ 15 % | 0 % | all | `signoff run signoff/slice_array.toml` on 0b23c74 | |
 | `model_gain_agreement` | ≤ 1 dB | not built | | | |
 | `in_notch_b1db` (stretch) | ≥ -25 dBm | not built | | | |
