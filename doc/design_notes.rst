@@ -86,7 +86,7 @@ TIA
   LVT PMOS at L = 0.5 µm, with its drain at its gate voltage, has an intrinsic gain of only about 21,
   so the loop gain was about 40. Cross-coupled copies of the pair at a hundredth of its width now
   cancel about a third of the differential output conductance and lift the loop gain to about 60
-  (135 Ω at tt in ``tia_zin``). Their latch margin, found in a block bench of the TIA alone
+  (135 Ω at tt in ``tia_zin``). Their latch margin, found in a block bench of the TIA alone,
   is about three times their width. At ff_hot the impedance is still 205 Ω, over the 170 Ω of
   the gain budget, which the gain rows absorb.
 - Single-ended AC drive read the input impedance 15 % low, because the shared header couples the

@@ -55,6 +55,8 @@ gives the first circuits' figures (CI run on commit e9b901b, estimated wire load
 | `noise_figure` (estimate) | ≤ 9 dB | 8.91 dB | ss_cold, 85 °C | c516b34 | |
 | `power` | ≤ 40 mW | 39.3 mW | tt | c516b34 | |
 | `startup` | ≤ 1000 ns | 860 ns | ff_hot only | c516b34 | |
+| `tia_stability` | ≤ 15 % | 8.2 % | ss_cold | c516b34 | |
+| `lnta_stability` | ≤ 15 % | 0 % | all | c516b34 | |
 | `array_lnta_stability` | ≤ 15 % | 0 % | all | `signoff run signoff/slice_array.toml` on 0b23c74 | |
 | `model_gain_agreement` | ≤ 1 dB | not built | | | |
 | `in_notch_b1db` (stretch) | ≥ -25 dBm | not built | | | |
@@ -63,11 +65,12 @@ gives the first circuits' figures (CI run on commit e9b901b, estimated wire load
 | `input_match_notch` (own) | ≥ 10 dB | 7.4 dB, missed | ff_hot | 0818dce | |
 | `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V | c516b34 | |
 | `startup_low_supply` (own) | ≤ 1000 ns | 905 ns | ff_hot, 1.62 V | c516b34 | |
+| `walk_summing_impedance`, `_supply` (own) | ≤ 40 Ω | 33.3 Ω | ff_hot, 1.62 V | c516b34 | |
 
-Rows marked "own" are the project's, beside the specification's locked rows. The rows not listed
-here (`tia_stability`, `lnta_stability`, `quadrature_phase`, `quadrature_balance`,
-`walk_summing_impedance` and its supply row) were not run on c516b34, and their blocks did not
-change since the first circuits, apart from the bias lines. Everything that is missed or not built
+Rows marked "own" are the project's, beside the specification's locked rows. The `quadrature_phase` and
+`quadrature_balance` rows come from the same gain runs (0.24° and 0.12 dB at worst, at tt on
+c516b34). The `tia_stability` figure covers tt and ss_cold; its ff_hot run had not finished at the
+end of the session. Everything that is missed or not built
 yet is listed in `signoff/pending`. The notch with fixed-seed mismatch on the extracted array
 (`make notch-mismatch`) was not run in this session, and `doc/records/notch_mismatch.txt` still
 holds the first circuits' record.
