@@ -41,7 +41,8 @@ sim: circuits layout venv
 
 # the whole sign-off, every configuration
 signoff: circuits layout venv
-	status=0; for config in signoff/baoweave.toml signoff/slice_array.toml; do \
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|*/dev_*) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # notch with fixed-seed mismatch at the extreme corners, about two CPU hours, recorded in doc/records

@@ -165,7 +165,7 @@ MIM capacitors above 30 × 30 µm are not kit devices either. The input capacito
 30 × 30 µm (29 pF) and the array's decoupling 6 units (11 pF), in the schematic as ``m=``
 arrays and in the layout as blocks of units. The same split was made in ``tia``, ``park_bias`` and
 ``bias_gen``. The input capacitor's bottom plate (met3) faces the antenna pin. Its 0.22 pF to
-substrate (from the extraction) then joins the ESD and pad capacitance, which the match has to
+substrate (``signoff extract`` of commit fe9dbfb) then joins the ESD and pad capacitance, which the match has to
 carry anyway, and the LNTA gates see only the top plate. Moving the plate to the gate side gives
 the same match within a few tenths of an ohm, because the 6 Ω of the capacitor separates the two
 nodes.
@@ -251,10 +251,10 @@ to the RF factor at ss_cold) and read 9.0 to 9.2 dB there.
    * - ff_hot
      - 6.15 / 6.65 dB
      - 13.90 / 14.13 dB
-     - see the README
+     - 6.86 / 7.29 dB
 
 The first two columns are schematic runs of ``noise`` on the circuits of commit d8d2e6c with the ESD
-and path 2 loads added, the last column ``signoff sim`` on commit d294022. The ss_cold margin is
+and path 2 loads added, the last column ``signoff sim`` on commit c516b34 (path 1 extracted). The ss_cold margin is
 0.09 dB. Without any bias noise the estimate at ss_cold would sit near 8.2 dB, so the
 architecture's 7 dB target is out of reach at that corner. Noise is an estimate from ``.noise``.
 
@@ -306,8 +306,8 @@ the centre point and both axes, so all four segments share one centroid and line
 and y cancel. Every unit is drawn in the same orientation, without mirroring. The dummy ring gives
 every real unit the same neighbours for etch, wells and MIM plates. Every LO line and segment
 output runs the full row past every unit, and each unit reaches its track through stubs of the same
-length that cross the whole channel, with only the via choosing the track. The four LO lines
-extract to 187 to 190 fF and the outputs within a segment agree to about 3.5 %. Grounded shields
+length that cross the whole channel, with only the via choosing the track. In the extraction of
+commit fe9dbfb the four LO lines carry 187 to 190 fF and the outputs within a segment agree to about 3.5 %. Grounded shields
 between the LO tracks give every line the same neighbours. The coupling capacitors sit over the
 channel and cover every track alike. The input trunk runs between the supply trunks, which cut its
 coupling to lo0 from 7.0 fF to 1.3 fF.
