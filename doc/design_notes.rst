@@ -357,11 +357,17 @@ Crossed corners
 ``make crossed-corners`` runs each block's shortest bench at twelve crossings of the
 specification's ranges, on a copy of the commit, and writes ``doc/records/crossed_corners.txt``.
 The crossings are ff hot at 1.62 V, ss hot at 1.98 V, sf and fs at both temperature ends and both
-supply ends, and ss and ff with resistors and capacitors at the other end. On commit d8d2e6c
-(schematic array, before the bias line filters) all 104 runs finished and no row was missed. The
-closest were the walk-mode input impedance (36.4 Ω at fs, 85 °C, 1.62 V, against 40 Ω) and the
-LO gap (5.05 ps at fs, -20 °C, 1.98 V). The high supply gives the smallest LO gap, and the low
-supply the least headroom. Note that the kit's fs corner makes the NMOS slow and the PMOS fast.
+supply ends, and ss and ff with resistors and capacitors at the other end. The whole receiver's
+benches (walk, notch, psrr, gain, noise) are left out; each block has a shorter bench in the sweep.
+
+On commit 69e8bc8 (path 1 extracted in the receiver's start-up bench) all 104 runs finished and no
+row was missed. The closest were the walk-mode input impedance (36.4 Ω at fs, 85 °C, 1.62 V,
+against 40 Ω), the TIA step (8.6 % at ss, 85 °C, 1.98 V, against 15 %), the smallest LO gap
+(11.7 ps at fs, -20 °C, 1.98 V) and the receiver start-up (905 ns at ff, 85 °C, 1.62 V, against
+1000 ns). The high supply gives the smallest LO gap, and the low supply the least headroom. Note
+that the kit's fs corner makes the NMOS slow and the PMOS fast. The ``bias_startup`` block bench has
+no row; its times (1.09 to 1.57 µs) count from the start of its 1 µs supply ramp. An earlier sweep
+on commit d8d2e6c (schematic array, before the bias line filters) also missed no row.
 
 The bias line filters then ran start-up at ff_hot with 1.62 V to 1061 ns, which was mended as
 described above. The supply crossings of the walk impedance, the LO gap and start-up are project
@@ -371,15 +377,100 @@ skews can't be rows in the locked configuration, so the sweep keeps them.
 Slice walk on the extracted array
 ---------------------------------
 
-At ss_cold the walk ratios on the extracted array are 5.5, 9.6 and 12.8 % for the 2, 4 and 8-unit
-segments (``signoff sim`` on commit c516b34), against 1.2, 1.9 and 6.5 % at worst on the first
-circuits' schematic. The 8-unit row is missed. The errors grow with the segment size about as
-(N - 1)·Zt/R1, which puts the unit's baseband source resistance R1 near 1.2 kΩ against about 5 kΩ
-in the plan. The 3.0 kΩ feedback resistor and the higher LNTA current lowered the unit's output
-resistance, and the summing-node impedance Zt (23 Ω at ss_cold, 30 Ω at ff_hot in walk mode) now
-weighs more. The walk-mode impedance can be lowered with wider R-bank switches (the crossed-corner
-runs showed 36.4 Ω falling to 31.6 Ω with the bit-2 switch at 32 µm) or more TIA current in walk
-mode. The rows at tt and ff_hot were not run, and ff_hot is expected to be worse.
+The clean-clone CI run on commit effe302 read the 8-unit walk error at 12.8 % at ss_cold and 7.4 %
+at best over the three corners, and the 4-unit error within 10 % at every corner. At ss_cold the
+2, 4 and 8-unit errors were 5.5, 9.6 and 12.8 % (``signoff sim`` on commit c516b34), against 1.2,
+1.9 and 6.5 % at worst on the first circuits' schematic.
+
+The first reading blamed the summing-node impedance Zt against the unit's baseband source
+resistance, an error of about (N - 1)·Zt/R1. The errors do not grow as 1 : 3 : 7, though, but
+about as 1 - 1/N, which says that the 1-unit segment itself gives more per unit than the others.
+Each unit's mixer holds its baseband charge on its segment's line between LO phases, and in the
+drawn array that capacitance is mostly the track, which runs the full row past every unit: 152 fF
+on segment 1 and 200 fF on segment 8 (extraction of commit 0b23c74), plus the wiring estimate of
+``rx_path``. Per unit that is 167 fF on segment 1 and only 31 fF on segment 8. On the schematic
+the estimated loads grew with the segment, and the effect was small.
+
+The runs below are one-segment cuts of the walk deck, each a 180 ns transient with one segment of
+path 1 in I+ and the rest parked, run by ``signoff sim`` with path 1 extracted on scratch copies
+of the circuits. "Line capacitors" means capacitors to vss that bring every line to a share of
+167 fF a unit; 0.5 and 2 are half and twice those values. The return loss is that of ``gain`` at
+ff_hot, path 2, the worse of the two paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - 8-unit error, ss_cold
+     - 8-unit error, ff_hot
+     - Return loss, ff_hot
+   * - none (circuits of commit effe302)
+     - 12.8 %
+     - 8.2 %
+     - 10.04 dB
+   * - line capacitors × 0.5
+     - 7.3 %
+     - 8.3 %
+     - not run
+   * - line capacitors
+     - 2.8 %
+     - 6.8 %
+     - 9.61 dB
+   * - line capacitors × 2
+     - 4.3 % high
+     - not run
+     - not run
+   * - line capacitors, walk header at three times the pair current
+     - not run
+     - 6.5 %
+     - not run
+   * - line capacitors, TIA summing capacitors 1 pF in place of 2 pF
+     - 2.8 %
+     - 7.0 %
+     - 9.64 dB
+   * - line capacitors, TIA summing capacitors removed
+     - 2.8 %
+     - 7.9 %
+     - 9.67 dB
+   * - line capacitors, router switches 3 µm a unit in place of 4 µm
+     - 1.8 %
+     - 5.8 %
+     - 9.71 dB
+   * - line capacitors, router switches 2 µm a unit
+     - 0.9 % high
+     - 4.0 %
+     - 9.82 dB
+
+The line capacitors are kept (commit 69e8bc8): MIMs of 150, 460 and 1085 fF on each line of
+segments 2, 4 and 8 in ``rx_path``, in both paths, sized from the extracted line capacitance, and
+to be resized whenever the array is redrawn. With them the 2, 4 and 8-unit errors at ss_cold are
+1.0, 1.9 and 2.8 %. The error left at ff_hot comes from the summing node. A walk header at three
+times the current moved it by only 0.35 points, because the walk-mode Zt is mostly the 0.5 kΩ
+base of the R bank divided by the loop gain, which the current does not change. The 2 µm router
+switches would have cut it further, but they put the noise estimate at ss_cold, 85 °C to 9.20 dB
+against the 9 dB row (8.90 dB with 4 µm and the line capacitors), and were not kept. The figures
+at the three corners in CI are in the README.
+
+The line capacitors lower the mixer-side load at RF, and the LNTA input impedance
+(Rfb + ZL)/(1 + Gm·ZL) rises as ZL falls. The in-phase return loss at ff_hot fell from 10.04 dB
+to 9.61 dB on path 2 (10.14 dB to 9.72 dB on path 1), so the project's ``input_match`` row is now
+missed at ff_hot by 0.4 dB and listed in ``signoff/pending``. The three attempts on it are the
+last three of the table's rows (the summing capacitors and the router switches) and the earlier
+ones in "Input match under the notch codes" and "ESD at the antenna pins". The match at ff_hot had
+only 0.04 dB of margin before; it trades against the noise estimate at ss_cold (0.1 dB of margin)
+and the power at tt (0.7 mW), and all three call for more LNTA transconductance at the same
+current or a smaller input capacitance, which is a change of the drawn unit.
+
+Notch with mismatch on the extracted array
+------------------------------------------
+
+``make notch-mismatch`` on commit 69e8bc8 (path 1 extracted, four fixed-seed mismatch samples,
+``doc/records/notch_mismatch.txt``) gave 49.2 dB at ss_cold without mismatch and 38.0 to 44.5 dB
+over the samples, and 26.4 dB at ff_hot without mismatch and 26.5 to 27.8 dB over the samples. The
+line capacitors moved the notch at ss_cold from 39.7 dB (``signoff sim`` on commit c516b34) to
+49.2 dB, because the segments' weights now agree better; at ff_hot it stayed near 26.4 dB, where
+the error that is left comes from the summing node. The notch-state return loss at ff_hot read
+6.1 to 6.3 dB in every sample, the open row ``input_match_notch``.
 
 CI time
 -------

@@ -132,17 +132,17 @@ shortest run that shows it, and each that held is kept here with the project's o
      - Zin is taken at 925 MHz from the antenna pin voltage and the current in the 50 Ω source in
        both the in-phase and the notch runs, and held to 10 dB of return loss.
      - Project rows ``input_match`` on ``gain`` and ``input_match_notch`` on ``notch``. With the
-       ESD diodes and path 1 extracted: 10.6 dB and 7.4 dB at ff_hot (CI run on 0818dce), the
-       second open and on the pending list (design notes).
+       ESD diodes, path 1 extracted and the segment lines' hold capacitors: 9.6 dB and 6.2 dB at
+       ff_hot (``signoff sim`` on 69e8bc8), both open and on the pending list (design notes).
    * - 14
      - The untrimmed notch is never simulated with mismatch, although it is the figure that
        matching decides.
      - serious
      - Fixed-seed mismatch samples of ``notch`` at ss_cold and ff_hot, as a make target whose
        output is recorded. About two CPU hours, too long for CI.
-     - ``make notch-mismatch``, recorded in ``doc/records/notch_mismatch.txt``: the worst sample
-       gave 25.7 dB at ss_cold and 23.4 dB at ff_hot on the first circuits (schematic). It has not
-       been run on the extracted array yet.
+     - ``make notch-mismatch``, recorded in ``doc/records/notch_mismatch.txt``: on commit 69e8bc8
+       with path 1 extracted the worst of four samples gave 38.0 dB at ss_cold and 26.5 dB at
+       ff_hot (25.7 and 23.4 dB on the first circuits' schematic).
 
 Review of the first circuits
 ----------------------------

@@ -112,8 +112,9 @@ means that everything that failed is listed in `signoff/pending`, which CI print
 Longer runs are make targets whose results go to `doc/records/`: `make notch-mismatch` (the notch
 with fixed-seed mismatch at the extreme corners) and `make crossed-corners` (each block's shortest
 bench at twelve crossings of process, supply, temperature and passives). After a change to the
-layout, `make p2-loads` takes path 2's loads from a new extraction, and `make layout-png` redraws
-the picture above.
+layout, `make p2-loads` takes path 2's loads from a new extraction, the hold capacitors on the
+segment lines in `circuits/rx_path.spice` are resized from the same extraction (each line's share
+of capacitance per unit must stay equal), and `make layout-png` redraws the picture above.
 
 ## Layout of the project
 
