@@ -288,7 +288,8 @@ its edge timing, and ``lo_phases`` loads each line with 430 fF. Its smallest gap
 36.6 dB and its supply rejection to 58.2 dB (``signoff sim`` on commit c516b34). The wider drivers
 and the heavier lines cost 3.3 mW at tt, which leaves the power at 39.3 mW against the 40 mW row.
 That margin, the 0.09 dB of the noise estimate at ss_cold and the 0.6 dB of the match at ff_hot
-are the thinnest in the design, and all three trade against the LNTA current.
+are the thinnest in the design, and all three trade against the LNTA current. The match
+at ff_hot was later lost to the segment lines' hold capacitors (see the slice walk below).
 
 The drawn slice array
 ---------------------
@@ -449,7 +450,8 @@ times the current moved it by only 0.35 points, because the walk-mode Zt is most
 base of the R bank divided by the loop gain, which the current does not change. The 2 µm router
 switches would have cut it further, but they put the noise estimate at ss_cold, 85 °C to 9.20 dB
 against the 9 dB row (8.90 dB with 4 µm and the line capacitors), and were not kept. The figures
-at the three corners in CI are in the README.
+at the three corners in the clean-clone CI run of commit e929fcd are 2.8, 4.1 and 6.8 % at worst
+for the 2, 4 and 8-unit segments (ff_hot for the 4 and 8-unit segments, tt for the 2-unit one).
 
 The line capacitors lower the mixer-side load at RF, and the LNTA input impedance
 (Rfb + ZL)/(1 + Gm·ZL) rises as ZL falls. The in-phase return loss at ff_hot fell from 10.04 dB
@@ -460,6 +462,17 @@ ones in "Input match under the notch codes" and "ESD at the antenna pins". The m
 only 0.04 dB of margin before; it trades against the noise estimate at ss_cold (0.1 dB of margin)
 and the power at tt (0.7 mW), and all three call for more LNTA transconductance at the same
 current or a smaller input capacitance, which is a change of the drawn unit.
+
+Schematic figures of the array's rows
+-------------------------------------
+
+With ``--schematic`` path 1 is the array's schematic, which holds no wire loads since the array is
+drawn, while path 2 keeps the loads of path 1's extraction and the line capacitors are sized for
+the drawn lines. On commit 69e8bc8 (``signoff sim --schematic``) the notch then reads 15.3, 14.3
+and 15.5 dB at tt, ss_cold and ff_hot, and the 8-unit walk error 1.5 % low, 6.9 % high and 3.6 %
+low (one-segment cuts of the walk deck). About 150 to 200 fF of line capacitance on one path and
+not the other is thus worth about 11 to 35 dB of notch, which is why path 2 takes its loads from
+the extraction and why both paths must be drawn alike. These figures judge no row.
 
 Notch with mismatch on the extracted array
 ------------------------------------------
@@ -482,8 +495,9 @@ the mismatch samples of ``psrr`` had taken the cores, and its first transient al
 so it would have passed its 40-minute limit. That run was stopped. The benches' limits are now
 80 minutes for ``walk``, 60 for ``notch`` and ``psrr`` and 45 for ``gain``. The next clean-clone
 run (commit 0818dce) spent about 30 minutes on ``notch``, ``gain`` and ``psrr`` before ``walk``
-began, and was stopped when it showed the receiver dead at ss_cold (see the LO drivers above). No whole CI run of the
-extracted array was completed in this session. From these runs a whole one is estimated at 80 to 90
-minutes on 8 cores, well over the 30 minutes aimed at and within CI's 120-minute limit.
+began, and was stopped when it showed the receiver dead at ss_cold (see the LO drivers above). The clean-clone CI
+run of commit effe302 then took 4,564 s. The clean-clone run of commit e929fcd (the circuits of
+69e8bc8) took 2,794 s (47 minutes) on 8 cores with nothing else running, 2,722 s of it in the receiver's
+benches: over the 30 minutes aimed at, within CI's 120-minute limit.
 The walk bench is to become one sequenced run a corner,
 which is the largest saving in sight, and the dummy slices already carry no transistors.

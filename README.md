@@ -34,46 +34,55 @@ and current summing at the TIA input" (Section III), scaled down to two elements
 ## Results
 
 Path 1's slice array is simulated as extracted from its layout in every receiver bench, and path 2
-as its schematic with the loads of that extraction. The design was last changed by commit c516b34,
-which doubled the LO drivers after the first CI run with the extracted array found the receiver
-dead at ss_cold (see the design notes). No whole sign-off run of c516b34 was made in this session.
-Its figures come from `signoff sim` runs of single benches on c516b34 (marked c516b34), or from the
-clean-clone CI run of commit 0818dce, which was stopped after its `gain`, `notch` and `psrr` runs
-and differs from c516b34 only in the LO drivers and the LO bench's load (marked 0818dce). The
-noise figure is an estimate from `.noise` with the mixer frozen in one phase. The schematic column
-gives the first circuits' figures (CI run on commit e9b901b, estimated wire loads, no ESD diodes,
-3.3 kΩ feedback), for the rows that the drawn array touches.
+as its schematic with the loads of that extraction. The design was last changed by commit 69e8bc8,
+which put hold capacitors on the segment lines (see the design notes). The extracted column comes
+from the clean-clone CI run of commit e929fcd (the circuits of 69e8bc8; `.ci/run` with an empty
+HOME, 2,794 s on 8 cores, `SIGNOFF OPEN` for the receiver with only listed items open and
+`SIGNOFF PASS` for the drawn array). The noise figure is an estimate from `.noise` with the mixer
+frozen in one phase.
 
-| Row | Limit | Worst, extracted | Corner | Run | Schematic, first circuits |
-|---|---|---|---|---|---|
-| `notch_depth_typical` | ≥ 20 dB | 29.8 dB | tt | 0818dce | 26.0 dB |
-| `notch_depth` | ≥ 20 dB | 26.7 dB | ff_hot | 0818dce (ss_cold 39.7 dB, c516b34) | 24.8 dB (ff_hot) |
-| `conversion_gain` | ≥ 26 dB | 36.6 dB | ss_cold | c516b34 | 36.9 dB |
-| `supply_rejection` | ≥ 40 dB | 52.2 dB | ff_hot | 0818dce (ss_cold 58.2 dB, c516b34) | |
-| `supply_rejection_mismatch` | ≥ 40 dB | not run on c516b34 | | | |
-| `slice_walk_2`, `_4`, `_8` | ≤ 10 % | 5.5, 9.6, 12.8 % (8 missed) | ss_cold only | c516b34 | 1.2, 1.9, 6.5 % |
-| `noise_figure` (estimate) | ≤ 9 dB | 8.91 dB | ss_cold, 85 °C | c516b34 | |
-| `power` | ≤ 40 mW | 39.3 mW | tt | c516b34 | |
-| `startup` | ≤ 1000 ns | 860 ns | ff_hot only | c516b34 | |
-| `tia_stability` | ≤ 15 % | 8.2 % | ss_cold | c516b34 | |
-| `lnta_stability` | ≤ 15 % | 0 % | all | c516b34 | |
-| `array_lnta_stability` | ≤ 15 % | 0 % | all | `signoff run signoff/slice_array.toml` on 0b23c74 | |
-| `model_gain_agreement` | ≤ 1 dB | not built | | | |
-| `in_notch_b1db` (stretch) | ≥ -25 dBm | not built | | | |
-| `sequencer_*` (six rows) | | not built | | | |
-| `input_match` (own) | ≥ 10 dB | 10.6 dB | ff_hot | 0818dce | |
-| `input_match_notch` (own) | ≥ 10 dB | 7.4 dB, missed | ff_hot | 0818dce | |
-| `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V | c516b34 | |
-| `startup_low_supply` (own) | ≤ 1000 ns | 905 ns | ff_hot, 1.62 V | c516b34 | |
-| `walk_summing_impedance`, `_supply` (own) | ≤ 40 Ω | 33.3 Ω | ff_hot, 1.62 V | c516b34 | |
+The schematic column, for the rows that the drawn array touches, comes from `signoff sim
+--schematic` on 69e8bc8. There path 1 is the array's schematic, which holds no wire loads, while
+path 2 keeps the extraction's loads, and the line capacitors are sized for the drawn lines. The
+two paths then differ by 150 to 200 fF a line, which costs the notch 11 to 35 dB: the notch needs
+both paths drawn alike. These schematic figures judge no row.
 
-Rows marked "own" are the project's, beside the specification's locked rows. The `quadrature_phase` and
-`quadrature_balance` rows come from the same gain runs (0.24° and 0.12 dB at worst, at tt on
-c516b34). The `tia_stability` figure covers tt and ss_cold; its ff_hot run had not finished at the
-end of the session. Everything that is missed or not built
-yet is listed in `signoff/pending`. The notch with fixed-seed mismatch on the extracted array
-(`make notch-mismatch`) was not run in this session, and `doc/records/notch_mismatch.txt` still
-holds the first circuits' record.
+| Row | Limit | Worst, extracted | Corner | Schematic |
+|---|---|---|---|---|
+| `notch_depth_typical` | ≥ 20 dB | 28.6 dB | tt | 15.3 dB |
+| `notch_depth` | ≥ 20 dB | 26.4 dB (ss_cold 49.2 dB) | ff_hot | 14.3 dB (ss_cold) |
+| `conversion_gain` | ≥ 26 dB | 37.3 dB | ss_cold | |
+| `supply_rejection` | ≥ 40 dB | 56.1 dB | ff_hot | |
+| `supply_rejection_mismatch` | ≥ 40 dB | 42.7 dB | ss_cold, sample 2 of 4 | |
+| `slice_walk_2` | ≤ 10 % | 2.8 % | tt | not run |
+| `slice_walk_4` | ≤ 10 % | 4.1 % | ff_hot | not run |
+| `slice_walk_8` | ≤ 10 % | 6.8 % (ss_cold 2.8 %) | ff_hot | 6.9 % high (ss_cold) |
+| `noise_figure` (estimate) | ≤ 9 dB | 8.90 dB | ss_cold, 85 °C | |
+| `power` | ≤ 40 mW | 39.3 mW | tt | |
+| `startup` | ≤ 1000 ns | 860 ns | ff_hot | |
+| `tia_stability` | ≤ 15 % | 8.2 % | ss_cold | |
+| `lnta_stability` | ≤ 15 % | 0 % | all | |
+| `array_lnta_stability` | ≤ 15 % | 0 % | all | |
+| `model_gain_agreement` | ≤ 1 dB | not built | | |
+| `in_notch_b1db` (stretch) | ≥ -25 dBm | not built | | |
+| `sequencer_*` (six rows) | | not built | | |
+| `input_match` (own) | ≥ 10 dB | 9.6 dB, missed | ff_hot | |
+| `input_match_notch` (own) | ≥ 10 dB | 6.2 dB, missed | ff_hot | |
+| `quadrature_phase` (own) | ≤ 5° | 0.25° | ff_hot | |
+| `quadrature_balance` (own) | ≤ 0.5 dB | 0.11 dB | tt | |
+| `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V | |
+| `startup_low_supply` (own) | ≤ 1000 ns | 905 ns | ff_hot, 1.62 V | |
+| `walk_summing_impedance`, `_supply` (own) | ≤ 40 Ω | 33.3 Ω | ff_hot, 1.62 V | |
+
+Rows marked "own" are the project's, beside the specification's locked rows. The schematic walk
+figure is the 8-unit segment alone, from one-segment cuts of the walk deck (1.5 % low at tt, 6.9 %
+high at ss_cold, 3.6 % low at ff_hot); the 2 and 4-unit segments were not run on the schematic.
+Everything that is missed or not built yet is listed in `signoff/pending`: the model, the
+sequencer, the datasheet, their faults and rows, and the two return-loss rows at ff_hot, which
+the segment lines' hold capacitors moved by 0.4 dB (design notes). The notch with four fixed-seed
+mismatch samples on the extracted array (`make notch-mismatch` on 69e8bc8) gave 38.0 to 44.5 dB
+at ss_cold and 26.5 to 27.8 dB at ff_hot (`doc/records/notch_mismatch.txt`). The crossed-corner
+sweep on 69e8bc8 missed no row (`doc/records/crossed_corners.txt`).
 
 ## The drawn slice array
 
