@@ -29,9 +29,11 @@ CW83 s8_b3 vss 50f
 * Each unit's mixer holds its baseband charge on its segment's line between LO phases, so the line
 * must carry the same capacitance for every unit it serves. The drawn array's lines carry
 * 152, 164, 177 and 200 fF (extraction of commit 0b23c74) plus the wiring above, which is 167 fF a
-* unit on segment 1 and only 31 fF a unit on segment 8; that alone cost the 8-unit segment 12.8 % of
-* its weight in slice walk at ss_cold. These MIMs bring every line to 167 fF a unit. Bottom plates
-* to vss. C = 2.0 fF/um2 and 0.15 fF/um of edge at tt. Redo them whenever the array is redrawn.
+* unit on segment 1 and only 31 fF a unit on segment 8; without these MIMs the 8-unit segment read
+* 12.8 % low in slice walk at ss_cold (signoff sim on c516b34, path 1 extracted). They bring every
+* line to 167 fF a unit. Bottom plates to vss. C = 2.0 fF/um2 and 0.15 fF/um of edge at tt.
+* tests/test_hold_caps.py holds them to path 2's loads table, so a redrawn array fails it until
+* they are resized.
 * segment 2, 150 fF a line
 XCB20 s2_b0 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCB21 s2_b1 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

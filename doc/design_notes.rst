@@ -395,8 +395,9 @@ the estimated loads grew with the segment, and the effect was small.
 The runs below are one-segment cuts of the walk deck, each a 180 ns transient with one segment of
 path 1 in I+ and the rest parked, run by ``signoff sim`` with path 1 extracted on scratch copies
 of the circuits. "Line capacitors" means capacitors to vss that bring every line to a share of
-167 fF a unit; 0.5 and 2 are half and twice those values. The return loss is that of ``gain`` at
-ff_hot, path 2, the worse of the two paths.
+167 fF a unit. The rows marked × 0.5 and × 2 scale a first set of 140, 431 and 1016 fF, which
+left out the wiring estimate and gave 2.3 % at ss_cold at × 1. The return loss is that of ``gain``
+at ff_hot, path 2, the worse of the two paths.
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +446,10 @@ ff_hot, path 2, the worse of the two paths.
 The line capacitors are kept (commit 69e8bc8): MIMs of 150, 460 and 1085 fF on each line of
 segments 2, 4 and 8 in ``rx_path``, in both paths, sized from the extracted line capacitance, and
 to be resized whenever the array is redrawn. With them the 2, 4 and 8-unit errors at ss_cold are
-1.0, 1.9 and 2.8 %. The error left at ff_hot comes from the summing node. A walk header at three
-times the current moved it by only 0.35 points, because the walk-mode Zt is mostly the 0.5 kΩ
-base of the R bank divided by the loop gain, which the current does not change. The 2 µm router
+1.0, 1.9 and 2.8 %. The error left at ff_hot is taken to come from the summing node, since the
+line capacitors barely moved it. A walk header at three times the current moved it by only 0.35
+points. The likely reason, not checked by a run of its own, is that the walk-mode Zt is mostly
+the 0.5 kΩ base of the R bank divided by the loop gain, which the current does not change. The 2 µm router
 switches would have cut it further, but they put the noise estimate at ss_cold, 85 °C to 9.20 dB
 against the 9 dB row (8.90 dB with 4 µm and the line capacitors), and were not kept. The figures
 at the three corners in the clean-clone CI run of commit e929fcd are 2.8, 4.1 and 6.8 % at worst
@@ -456,8 +458,9 @@ for the 2, 4 and 8-unit segments (ff_hot for the 4 and 8-unit segments, tt for t
 The line capacitors lower the mixer-side load at RF, and the LNTA input impedance
 (Rfb + ZL)/(1 + Gm·ZL) rises as ZL falls. The in-phase return loss at ff_hot fell from 10.04 dB
 to 9.61 dB on path 2 (10.14 dB to 9.72 dB on path 1), so the project's ``input_match`` row is now
-missed at ff_hot by 0.4 dB and listed in ``signoff/pending``. The three attempts on it are the
-last three of the table's rows (the summing capacitors and the router switches) and the earlier
+missed at ff_hot by 0.4 dB and listed in ``signoff/pending`` (9.61 dB again in the clean-clone CI
+run of commit e929fcd). The attempts on it are the last four of the table's rows (the summing
+capacitors and the router switches) and the earlier
 ones in "Input match under the notch codes" and "ESD at the antenna pins". The match at ff_hot had
 only 0.04 dB of margin before; it trades against the noise estimate at ss_cold (0.1 dB of margin)
 and the power at tt (0.7 mW), and all three call for more LNTA transconductance at the same

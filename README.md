@@ -123,7 +123,7 @@ with fixed-seed mismatch at the extreme corners) and `make crossed-corners` (eac
 bench at twelve crossings of process, supply, temperature and passives). After a change to the
 layout, `make p2-loads` takes path 2's loads from a new extraction, the hold capacitors on the
 segment lines in `circuits/rx_path.spice` are resized from the same extraction (each line's share
-of capacitance per unit must stay equal), and `make layout-png` redraws the picture above.
+of capacitance per unit must stay equal; `tests/test_hold_caps.py` fails until they are), and `make layout-png` redraws the picture above.
 
 ## Layout of the project
 
