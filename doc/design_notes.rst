@@ -501,6 +501,7 @@ run (commit 0818dce) spent about 30 minutes on ``notch``, ``gain`` and ``psrr`` 
 began, and was stopped when it showed the receiver dead at ss_cold (see the LO drivers above). The clean-clone CI
 run of commit effe302 then took 4,564 s. The clean-clone run of commit e929fcd (the circuits of
 69e8bc8) took 2,794 s (47 minutes) on 8 cores with nothing else running, 2,722 s of it in the receiver's
-benches: over the 30 minutes aimed at, within CI's 120-minute limit.
+benches: over the 30 minutes aimed at, within CI's 120-minute limit. The clean-clone run of commit da1a973,
+which added a test and comments, took 2,823 s with the same figures.
 The walk bench is to become one sequenced run a corner,
 which is the largest saving in sight, and the dummy slices already carry no transistors.

@@ -67,7 +67,7 @@ both paths drawn alike. These schematic figures judge no row.
 | `in_notch_b1db` (stretch) | ≥ -25 dBm | not built | | |
 | `sequencer_*` (six rows) | | not built | | |
 | `input_match` (own) | ≥ 10 dB | 9.6 dB, missed | ff_hot | |
-| `input_match_notch` (own) | ≥ 10 dB | 6.2 dB, missed | ff_hot | |
+| `input_match_notch` (own) | ≥ 10 dB | 6.2 dB, missed (tt 9.3 dB, also missed) | ff_hot | |
 | `quadrature_phase` (own) | ≤ 5° | 0.25° | ff_hot | |
 | `quadrature_balance` (own) | ≤ 0.5 dB | 0.11 dB | tt | |
 | `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V | |
@@ -78,8 +78,9 @@ Rows marked "own" are the project's, beside the specification's locked rows. The
 figure is the 8-unit segment alone, from one-segment cuts of the walk deck (1.5 % low at tt, 6.9 %
 high at ss_cold, 3.6 % low at ff_hot); the 2 and 4-unit segments were not run on the schematic.
 Everything that is missed or not built yet is listed in `signoff/pending`: the model, the
-sequencer, the datasheet, their faults and rows, and the two return-loss rows at ff_hot, which
-the segment lines' hold capacitors moved by 0.4 dB (design notes). The notch with four fixed-seed
+sequencer, the datasheet, their faults and rows, and the two return-loss rows. Both miss at ff_hot, where the segment lines' hold capacitors moved
+them by about 0.4 dB (design notes), and the notch-state row also misses at tt, as it already did
+in the clean-clone CI run of effe302, before those capacitors. The notch with four fixed-seed
 mismatch samples on the extracted array (`make notch-mismatch` on 69e8bc8) gave 38.0 to 44.5 dB
 at ss_cold and 26.5 to 27.8 dB at ff_hot (`doc/records/notch_mismatch.txt`). The crossed-corner
 sweep on 69e8bc8 missed no row (`doc/records/crossed_corners.txt`).
@@ -105,6 +106,10 @@ The main job, the notch bench at the typical corner (two receiver transients, ab
 of one core):
 
     make notch
+
+On a fresh clone with an empty HOME (commit da1a973) it took 1,298 s and printed a notch of
+28.6 dB. It ends with a non-zero status while a row that it judges is missed, as
+`input_match_notch` is at tt (9.3 dB, listed in `signoff/pending`).
 
 The tests of the model, the generators and the bench measurements:
 
