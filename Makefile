@@ -9,11 +9,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 # pinned Python packages, in a venv of the build so that HOME is never needed
 VENV := build/venv
-PACKAGES := numpy==2.4.6 pytest==8.3.4
+PACKAGES := numpy==2.4.6 pytest==8.3.4 cocotb==2.1.0
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all test notch sim signoff codes circuits notch-mismatch venv layout layout-png p2-loads crossed-corners
+.PHONY: all test notch sim signoff codes circuits notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit
 
 all: circuits test
 
@@ -85,3 +85,7 @@ layout-png: layout
 # block benches at the crossed corners on a copy of the commit, recorded in doc/records
 crossed-corners: venv
 	SIGNOFF=$(SIGNOFF) sweeps/crossed_corners.sh
+
+# per-segment weights of both paths at the three corners and the minimax code pair, some CPU hours
+weight-fit: venv
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) sweeps/weight_fit.sh
