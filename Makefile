@@ -9,11 +9,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 # pinned Python packages, in a venv of the build so that HOME is never needed
 VENV := build/venv
-PACKAGES := numpy==2.4.6 pytest==8.3.4 cocotb==2.1.0
+PACKAGES := numpy==2.4.6 pytest==8.3.4 cocotb==2.1.0 matplotlib==3.11.2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all test notch sim signoff codes circuits notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit
+.PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit
 
 all: circuits test
 
@@ -25,28 +25,28 @@ $(VENV)/.installed:
 	touch $@
 
 # unit tests of the model, the generators and the bench measurements
-test: circuits venv
+test: circuits cosim venv
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the notch at the typical corner
-notch: circuits layout venv
+notch: circuits cosim layout venv
 	@echo "notch: two 280 ns transients of the whole receiver at tt, about half an hour of one core"
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(CONFIG) notch --corner tt; status=$$?; \
 	echo "notch: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # one bench at one corner, e.g. make sim BENCH=gain CORNER=ss_cold
-sim: circuits layout venv
+sim: circuits cosim layout venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole sign-off, every configuration
-signoff: circuits layout venv
+signoff: circuits cosim layout venv
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/dev_*) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # notch with fixed-seed mismatch at the extreme corners, about two CPU hours, recorded in doc/records
-notch-mismatch: circuits layout venv
+notch-mismatch: circuits cosim layout venv
 	mkdir -p doc/records
 	status=0; record=build/notch_mismatch.txt; \
 	{ echo "# written by make notch-mismatch on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
@@ -65,6 +65,13 @@ circuits: circuits/slice_array_p2.spice
 
 circuits/slice_array_p2.spice: circuits/slice_array.spice circuits/slice_array_p2.loads tools/path2_netlist.py
 	$(HOST_PYTHON) tools/path2_netlist.py circuits/slice_array.spice circuits/slice_array_p2.loads $@
+
+# the slice-walk sequencer for the receiver's d_cosim, which loads it from the build
+cosim: build/walk_sequencer_cosim.vvp
+
+build/walk_sequencer_cosim.vvp: rtl/walk_sequencer_cosim.sv rtl/walk_sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -s walk_sequencer_cosim -o $@ $^
 
 # path 2's loads from path 1's extraction, rerun after any change to the layout
 p2-loads: layout venv
@@ -89,3 +96,33 @@ crossed-corners: venv
 # per-segment weights of both paths at the three corners and the minimax code pair, some CPU hours
 weight-fit: venv
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) sweeps/weight_fit.sh
+
+# datasheet curves in doc/plots, from the fitted weights, a sign-off run and three model_lnta runs
+# (about 3.5 CPU minutes each, two at once), about 7 minutes in all
+.PHONY: plots
+WEIGHTS ?= doc/records/weight_fit.json
+SIGNOFF_RUN ?= build/signoff/baoweave
+PLOTS_DIR ?= doc/plots
+
+plots: circuits layout venv
+	@start=$$(date +%s); \
+	$(PYTHON) -m baoweave_model.plots --weights $(WEIGHTS) --codes benches/notch_codes.inc \
+	  --signoff-run $(SIGNOFF_RUN) --runs build/plots --out $(PLOTS_DIR) \
+	  --commit "commit $$(git describe --always --dirty)" --signoff $(SIGNOFF); status=$$?; \
+	echo "plots: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# slice-walk sequencer: the cocotb bench, the Icarus reset test and the stock OpenROAD flow
+.PHONY: sequencer-bench sequencer-reset sequencer-flow
+
+sequencer-bench: venv
+	@out=$$($(PYTHON) tests/sequencer/run_bench.py) || exit 1; echo "$$out"; \
+	echo "$$out" | grep -qx 'failures = 0'
+
+sequencer-reset:
+	@out=$$(tests/sequencer/run_reset.sh) || exit 1; echo "$$out"; \
+	echo "$$out" | grep -qx 'unknown_outputs = 0'
+
+sequencer-flow: venv
+	@out=$$(flow/run.sh) || exit 1; echo "$$out"; \
+	echo "$$out" | awk '/^(setup|hold)_slack_ns = / && $$3 < 0 { bad = 1 } \
+	  /^drc_violations = / && $$3 != 0 { bad = 1 } END { exit bad }'

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .command import RECEIVER, SPICE_INIT, resolved_receiver
 from .run import main, run_folder
 from .tone import MeasureError
 
@@ -27,8 +28,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 ARRAY_CELLS = {"slice_array": "xdut.xa1", "slice_array_p2": "xdut.xa2"}
 SCALE = 92.5
 DECK = Path(__file__).resolve().parent.parent / "benches" / "noise.sp"
-SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-              "set ngbehavior=hsa")
+SEQUENCED_PINS = ("code1", "code2", "park1", "park2", "walk_on")
 
 
 def read_printout(path):
@@ -209,6 +209,21 @@ def array_capacitors(netlist_text):
     return names
 
 
+def check_sequenced_pins(deck_text):
+    """The noise deck must hold every pin that passes the walk sequencer at 0.
+
+    d_cosim drives its outputs only after the first time step, so the routers and the TIA see
+    every sequencer output low at each operating point, whatever the pins say. Icarus also runs
+    only once in an ngspice process, and the later analyses keep those low outputs.
+    """
+    words = " ".join(line for line in deck_text.splitlines() if line.lower().startswith(".param"))
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", words))
+    wrong = [name for name in SEQUENCED_PINS if values.get(name) != "0"]
+    if wrong:
+        raise MeasureError(f"the noise deck must set {', '.join(wrong)} to 0, as the sequencer's outputs are "
+                           "low at every operating point")
+
+
 def scaled_deck(deck_text, capacitors, header, netlist, root):
     """The noise deck with the signoff header, the netlist and the array capacitors scaled."""
     marker = "print scaled_capacitors > noise_scaled.txt"
@@ -220,6 +235,7 @@ def scaled_deck(deck_text, capacitors, header, netlist, root):
         lines.append(f"alter @c.{name}.c1[capacitance] = value*{SCALE}")
     text = deck_text.replace(marker, "\n".join(lines) + "\n" + marker)
     title, body = text.split("\n", 1)
+    body = body.replace(f".include ../circuits/{RECEIVER}", f".include {RECEIVER}")
     body = body.replace(".include ../circuits/", f".include {root}/circuits/")
     body = body.replace(".include receiver_stimulus.inc", f".include {root}/benches/receiver_stimulus.inc")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
@@ -232,19 +248,24 @@ def simulate():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise MeasureError(f"{missing.args[0]} is not set") from None
+    root = DECK.parent.parent
     try:
         capacitors = array_capacitors(Path(netlist).read_text())
         deck_text = DECK.read_text()
+        receiver = (root / "circuits" / RECEIVER).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {error.filename}: {error.strerror}") from None
+    check_sequenced_pins(deck_text)
+    (folder / RECEIVER).write_text(resolved_receiver(receiver, root, folder))
     deck = folder / "noise.sp"
-    deck.write_text(scaled_deck(deck_text, capacitors, header, netlist, DECK.parent.parent))
+    deck.write_text(scaled_deck(deck_text, capacitors, header, netlist, root))
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     with open(folder / "noise.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
     text = (folder / "noise.log").read_text()
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")
+              or re.search(r"Message: .*(failed to|cannot open)|unable to open", line, re.IGNORECASE)]
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed: {errors[0] if errors else done.returncode}")
     return len(capacitors)

@@ -3,8 +3,10 @@
 import math
 import sys
 
+from .command import BENCHES, run_deck
 from .gain import if_tones, input_impedance, return_loss_db
-from .run import main, table
+from .run import main, run_folder
+from .tone import read_table
 
 
 def notch_figures(reference, notched):
@@ -24,7 +26,11 @@ def notch_figures(reference, notched):
 
 
 def measure():
-    return notch_figures(table("reference.dat"), table("notch.dat"))
+    folder = run_folder()
+    run_deck(folder / "reference", BENCHES / "notch.sp")
+    run_deck(folder / "notch", BENCHES / "notch.sp", {".param notch=0": ".param notch=1"})
+    return notch_figures(read_table(folder / "reference" / "notch.dat"),
+                         read_table(folder / "notch" / "notch.dat"))
 
 
 if __name__ == "__main__":

@@ -3,10 +3,11 @@
 import math
 import sys
 
+from .command import BENCHES, run_deck
 from .gain import differential
-from .run import main, table
+from .run import main, run_folder
 from .stimulus import F_IF, F_RF, SETTLE
-from .tone import column, tone
+from .tone import column, read_table, tone
 
 
 def psrr_figures(signal, ripple):
@@ -25,7 +26,11 @@ def psrr_figures(signal, ripple):
 
 
 def measure():
-    return psrr_figures(table("signal.dat"), table("ripple.dat"))
+    folder = run_folder()
+    run_deck(folder / "signal", BENCHES / "psrr.sp")
+    run_deck(folder / "ripple", BENCHES / "psrr.sp", {".param ripple_run=0": ".param ripple_run=1"})
+    return psrr_figures(read_table(folder / "signal" / "psrr.dat"),
+                        read_table(folder / "ripple" / "psrr.dat"))
 
 
 if __name__ == "__main__":

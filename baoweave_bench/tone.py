@@ -72,3 +72,21 @@ def phase_deg(value):
 def wrap_deg(angle):
     """Angle folded into -180 to 180 degrees."""
     return (angle + 180.0) % 360.0 - 180.0
+
+
+def lo_free_tone(time, signal, frequency, start, periods, lo_period, step=1e-12):
+    """tone() of the signal after a centred moving average over one LO period.
+
+    The average has zeros at every LO harmonic, so a window that holds no whole number of LO
+    periods still keeps the mixer's switching spikes out of the IF bin. The tone is divided by
+    the average's own gain at frequency, sin(x)/x with x = pi f T.
+    """
+    half = lo_period / 2
+    if time[0] > start - half or time[-1] < start + periods / frequency + half:
+        raise MeasureError("the data does not cover the window and half an LO period each side")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    grid = np.arange(start, start + periods / frequency + step / 2, step)
+    averaged = (np.interp(grid + half, time, integral) - np.interp(grid - half, time, integral))
+    averaged /= lo_period
+    x = math.pi * frequency * lo_period
+    return tone(grid, averaged, frequency, start, periods) / (math.sin(x) / x)

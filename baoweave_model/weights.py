@@ -70,3 +70,35 @@ def notch_search(phase_deg, weights=None, min_magnitude=MIN_MAGNITUDE):
     ties = np.argwhere(residual <= best * (1 + 1e-9))
     code1, code2 = (int(index) for index in ties[0])
     return code1, code2, notch_depth_db(w1[code1], w2[code2], phase_deg)
+
+
+def depth_table(w1, w2, phase_deg):
+    """Depth in dB of every pair (code1, code2), against both paths at code1.
+
+    With fitted weights path 2 at code1 is not path 1's twin, so the reference takes w2[code1].
+    """
+    rotation = np.exp(-1j * math.radians(parse_angle(phase_deg)))
+    w1, w2 = np.asarray(w1), np.asarray(w2)
+    reference = np.abs(w1 + w2 * rotation)[:, None]
+    residual = np.abs(w1[:, None] + w2[None, :] * rotation)
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(reference / residual)
+
+
+def minimax_search(tables, phase_deg, min_magnitude=MIN_MAGNITUDE):
+    """The pair whose shallowest table is deepest, over (w1, w2) tables of every corner and output.
+
+    Both codes must reach min_magnitude on the ideal grid. Ties keep the lowest (code1, code2).
+    Returns code1, code2 and the depth of that pair in each table.
+    """
+    if not tables:
+        raise ValueError("the search needs at least one table of weights")
+    depths = [depth_table(w1, w2, phase_deg) for w1, w2 in tables]
+    worst = np.minimum.reduce(depths)
+    ideal = np.abs(all_weights())
+    allowed = (ideal >= min_magnitude)[:, None] & (ideal >= min_magnitude)[None, :]
+    worst = np.where(allowed, worst, -np.inf)
+    best = worst.max()
+    ties = np.argwhere(worst >= best - 1e-9)
+    code1, code2 = (int(index) for index in ties[0])
+    return code1, code2, [float(table[code1, code2]) for table in depths]

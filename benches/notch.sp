@@ -6,6 +6,7 @@ Baoweave notch depth, 45 degree tone, the model's code pair against both paths a
 
 * -50 dBm available at each input, rf2 lagging rf1 by 45 degrees
 .param vs=2m rf2_phase=-45 ripple=0 ramp=0 clocks=1
+* the bench runs the deck twice, both paths at the first code and then the code pair
 .param notch=0
 .param code1={p1_code} code2={notch > 0.5 ? p2_code : p1_code}
 .param park1=0 park2=0 rsel=7 csel=0 walk_on=0
@@ -15,14 +16,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2)
-
-* both paths at the first path's code
-tran 50p 280n
-wrdata reference.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2)
-
-* the code pair
-alterparam notch=1
-reset
 tran 50p 280n
 wrdata notch.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2)
 .endc

@@ -55,11 +55,18 @@ VCS1 csel1 0 {vdd*bit(csel, 1)}
 VCS2 csel2 0 {vdd*bit(csel, 2)}
 VWALK walk 0 {vdd*walk_on}
 
+* tester pins of the walk sequencer, through 50 ohm like the clocks
+* The strobe stays low and reset stays released, unless a deck alters these sources.
+VSTROBE strobe_tester 0 dc 0
+RSTROBE strobe_tester strobe 50
+VRESETN resetn_tester 0 dc {vdd}
+RRESETN resetn_tester resetn 50
+
 XDUT rf1 rf2 clk_i clk_q out_ip out_in out_qp out_qn
 + p1_q0 p1_q1 p1_q2 p1_q3 p1_q4 p1_q5 p1_q6 p1_q7
 + p2_q0 p2_q1 p2_q2 p2_q3 p2_q4 p2_q5 p2_q6 p2_q7
 + p1_park0 p1_park1 p1_park2 p1_park3 p2_park0 p2_park1 p2_park2 p2_park3
-+ rsel0 rsel1 rsel2 csel0 csel1 csel2 walk vdd 0 baoweave_rx
++ rsel0 rsel1 rsel2 csel0 csel1 csel2 walk strobe resetn vdd 0 baoweave_rx
 
 * next stage and pads
 CLIP out_ip 0 0.5p

@@ -505,3 +505,178 @@ benches: over the 30 minutes aimed at, within CI's 120-minute limit. The clean-c
 which added a test and comments, took 2,823 s with the same figures.
 The walk bench is to become one sequenced run a corner,
 which is the largest saving in sight, and the dummy slices already carry no transistors.
+
+The model and its gain comparison
+---------------------------------
+
+The model (``baoweave_model``) predicts the conversion gain from three block runs at the corner.
+Each path is a Norton source at the summing nodes, measured with its nodes held at the park level
+and then loaded with 200 Ω (``benches/model_path.sp``). The TIA's input impedance and
+transimpedance come from ``benches/model_tia.sp``. The paths' currents share each summing node
+with the TIA input, so
+
+    A = Zt · (i1 + i2) · Rp / (Rp + Zin),   Rp = R1 ‖ R2,
+
+with i1 and i2 the paths' differential Norton currents per volt of matched input and R1 and R2
+their node resistances. The LNTA run (``benches/model_lnta.sp``) gives Gm and the output
+resistance through the mixer held in phase 0, and ``lo_phases`` gives the four phase widths.
+``signoff sim signoff/baoweave.toml model`` at each corner, path 1 extracted, on the circuits of
+commit e9dd207 with the sequencer in ``baoweave_rx``, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path current per matched volt
+     - Node resistance
+     - TIA Zin, Zt
+     - Share into the TIA
+     - Model
+     - Receiver
+   * - tt
+     - 17.7, 18.0 mS
+     - 343, 349 Ω
+     - 135 Ω, 6.97 kΩ
+     - 57 %
+     - 43.0 dB
+     - 43.4 dB
+   * - ss_cold
+     - 7.5, 7.9 mS
+     - 777, 853 Ω
+     - 106 Ω, 5.98 kΩ
+     - 79 %
+     - 37.3 dB
+     - 37.4 dB
+   * - ff_hot
+     - 20.5, 20.7 mS
+     - 280, 286 Ω
+     - 205 Ω, 7.77 kΩ
+     - 42 %
+     - 42.5 dB
+     - 42.9 dB
+
+The model is within 0.4 dB of the transistors at every corner. The TIA's input impedance takes a
+larger share of the gain than the gain budget assumed, because the paths' node resistance is
+about twice the 170 Ω that the budget assumed. Each model run took about 30 CPU minutes with
+other runs on the machine: 4 for the LNTA sweep, 10 for the two path runs and 16 for the receiver
+transient.
+
+Two measurement faults came up on the way.
+
+- The held summing nodes carry 1.4 mA of LO-rate switching current against an IF current of
+  18 µA. Over one IF period (91.5 LO periods) the spikes leaked into the 10 MHz bin, and the
+  Norton current moved by 10 % as the window moved by 20 ns. The model now averages every signal
+  over one LO period before the IF tone (``lo_free_tone`` in ``baoweave_bench.tone``), which has a
+  zero at every LO harmonic. The Norton current then holds to 0.5 % from 40 ns on, so the path runs
+  are 141 ns long.
+- The LNTA blocker sweep stopped with "timestep too small" at -10 or -12 dBm at every corner, while
+  both higher and lower steps ran. The fault follows the kit's pw2nd ESD diode, so the LNTA run
+  carries the ESD pair as its 0.23 pF. The pin swings about 0.3 V at the top step, where the
+  pair barely conducts. The command bench now also fails on an aborted analysis, which it had let
+  through because ngspice does not start that line with "Error".
+
+The in-notch B1dB is the blocker power at which a -50 dBm probe 25 MHz away loses 1 dB in the LNTA,
+which sees the whole blocker, because the cancellation happens after it. Mixer and TIA compression
+are left out, since only the blocker's residual reaches the TIA. On the same commit
+(``signoff sim signoff/baoweave.toml model_lnta`` at each corner) it read -12.8 dBm at tt,
+-14.1 dBm at ss_cold and -12.2 dBm at ff_hot, against the -25 dBm stretch row.
+
+Slice-walk sequencer
+--------------------
+
+``rtl/walk_sequencer.sv`` is clocked by the tester strobe, because a tester steps it only a few
+times a microsecond and nothing else on the die runs on a logic clock. ``resetn`` and the ``walk``
+pin clear its count asynchronously, so every entry into walk mode starts at step 0. It synthesises
+to six flip-flops and about 100 gates.
+
+The cocotb bench (``tests/sequencer``) drives the pins as a tester would and compares every output
+with ``baoweave_model.sequence`` after each step. It makes 53 checks: all 32 steps with random pin
+codes, idle before the first strobe, the end of the sequence, a reset in mid-sequence with a strobe
+while reset is held, leaving walk mode in mid-sequence and re-entering it. The Icarus reset test
+first read no unknown output even with the reset removed from the RTL, because Icarus treats an
+unknown ``if`` condition as false and the outputs stayed parked. It now counts the six bits of the
+count register as well, and reads 48 unknown bits without the reset and 0 as built.
+
+The flow script (``flow/run.sh``) takes the RTL through the stock OpenROAD flow on sky130_fd_sc_hd
+with a 100 ns strobe, 20 ns pin delays and a 5 % derate, at the slow (ss, 100 °C, 1.60 V) and fast
+(ff, -40 °C, 1.95 V) Liberty corners. The kit has no fast view above 1.95 V, 30 mV short of the
+receiver's top supply. Run with ``signoff sim`` on the working tree before commit, it gave 57.4 ns
+of setup slack at the slow corner, 0.33 ns of hold slack at the fast corner and no detailed-route
+violation, in about 100 s on two cores.
+
+Planted faults
+--------------
+
+Besides the walk-gate fault in the TIA and the layout fault of the drawn array, two faults came with
+this work. ``tests/faults/lo_gate_sizes_swapped.patch`` swaps the widths of lo0's gating NAND, so
+its NMOS stack is strong and its PMOS pair weak. lo0 then rises early and falls late and overlaps
+its neighbours. On the schematic of ``lo_gen`` (``signoff sim`` of ``lo_phases`` with the patch
+applied) lo0 widened from 254 to 371 ps at tt and the smallest gap fell from 18.9 ps to -61 ps
+(-96 ps at ss_cold, -41 ps at ff_hot), which the row ``lo_nonoverlap`` catches. The model bench
+reads the same widths (``lo_width0_ps``), so the fault moves a model figure, and it costs a 2 s
+bench at each corner instead of a model run. ``tests/faults/sequencer_step_off_by_one.patch``
+takes the step from the count without subtracting one, and the cocotb bench reads 39 failures of
+53 checks.
+
+Weight fit
+----------
+
+``make weight-fit`` fits the weight of every segment in every quadrant of both paths at the three
+corners, in normal mode, by comparing codes (``doc/records/weight_fit.txt``, on commit e9dd207,
+42 runs of 180 ns and 340 CPU minutes with path 1 extracted). Path 1 is read at a 10 MHz IF and
+path 2 at 20 MHz in the same runs, and a run with the tones swapped ties path 2 back to 10 MHz.
+The minimax search over the fitted weights chose codes 241 and 65, with a predicted shallowest
+corner of 27.1 dB (I output at ff_hot), and wrote ``benches/notch_codes.inc``.
+
+What the fit shows:
+
+- The error sits in the small segments and grows with the summing-node voltage. At tt and ff_hot
+  the 1-unit segment reads 20 to 31 % low in I- and the 2-unit segment 10 to 19 %, with phase
+  errors of 5 to 21°, while the 8-unit segment is within 5 % and 2.3°. At ss_cold every segment is
+  within 6.4 % and 5.6°. At ss_cold the TIA takes 79 % of the paths' current (model bench, above),
+  at tt 57 % and at ff_hot 42 %, so the larger the share that stays on the node, the larger the
+  error.
+- The weights do not add. Three direct runs at tt (``signoff sim`` of a validation deck on the
+  same circuits with the sequencer in place, codes set directly) measured path 1 at code 6 within
+  2.2 % of the sum of its segment moves, but path 2 at code 150, where all four segments move,
+  13.8 % and 8° away, both at 10 MHz and at 20 MHz, so the second IF is not the cause. From the
+  direct runs the pair 6 and 150 gives 28.5 dB, as the notch bench does (28.6 dB), while the fit
+  predicts 22.9 dB.
+
+So the segments are not independent current sources at tt and ff_hot. We read this as the
+summing-node voltage acting back on every segment through its mixer, with the segment's share of
+that voltage set by its quadrant, because the paths' node resistance (280 to 350 Ω at tt and
+ff_hot) is only 1.4 to 2.6 times the TIA's input impedance. That reading fits the three corners,
+but no run of its own has tested it. The cure in the circuit is a lower TIA input impedance at
+the top setting, which needs more loop gain and so more TIA current. With 0.7 mW left under the
+power row at tt, and the input match and noise already at their limits, it was not made in this
+work. The fit's per-segment form, 13 code sets a path, cannot hold interactions between segments,
+so its predictions are checked against the notch bench below.
+
+The committed pair was checked with the notch bench before commit (``signoff sim`` of ``notch`` at
+each corner on commit e9dd207 with the new include, path 1 extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - 241 and 65, fitted minimax
+     - 27.9 dB (34.0 predicted)
+     - 49.1 dB (33.2 predicted)
+     - 26.7 dB (27.1 predicted)
+     - this check
+   * - 6 and 150, ideal search
+     - 28.6 dB (22.9 predicted)
+     - 49.2 dB (36.3 predicted)
+     - 26.4 dB (21.1 predicted)
+     - clean-clone CI on e929fcd
+
+The new pair is the old one turned by a quarter turn in both paths (11 - 2j becomes 2 + 11j), so
+its segments carry the same share of the weight in other quadrants. Its shallowest corner is
+0.3 dB deeper, which is what the search is for, but the fit mispredicted tt and ss_cold by 6 and
+16 dB, for the reason above. The fit therefore ranks pairs only roughly, and a pair must still be
+confirmed by the notch bench.

@@ -148,9 +148,8 @@ Review of the first circuits
 ----------------------------
 
 The first circuits were read as at a design review, with their netlists, benches and a clean-clone
-CI run. Each finding below was repaired in the circuits that followed. Findings on the weight error
-of the vector modulator, the CI time of the model and the sequencer, and the weight fit belong to
-the model and are not repaired yet (``signoff/pending``).
+CI run. Each finding below was repaired in the circuits that followed, and rows 22 to 24 came with
+the model, its weight fit and the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +215,63 @@ the model and are not repaired yet (``signoff/pending``).
      - The frozen-phase estimate stays, every device counted on its side, and the bias line's
        noise made small before any cancellation.
      - ``noise``.
+   * - 22
+     - A code pair whose ideal residual is zero reached only 22.3 to 22.8 dB at tt and ff_hot on the
+       first schematic. The vector modulator's own weight error, about 7 % of the path weight, is
+       larger than the 3.7 % quantisation on which the code search was based.
+     - serious
+     - The weight of every segment in every quadrant of both paths is fitted at the three corners,
+       and the search keeps the pair whose shallowest corner is deepest. The cause is taken from
+       the fit (design notes, "Weight fit").
+     - ``make weight-fit``, recorded in ``doc/records/weight_fit.txt``; ``tests/test_fit.py`` (a
+       doubled path, a swapped quadrant, the minimax choice in both orders); ``notch`` at every
+       corner with the committed pair.
+   * - 23
+     - With the model, its fault and a walk bench that restarts the sequencer for every segment, CI
+       came to about 37 minutes at the measured 1.45 s of CPU per simulated nanosecond.
+     - serious
+     - Path 1's four segments of one quadrant take consecutive steps, so one sequenced ``walk`` run
+       a corner measures all four. The model compares its gain with a one-period transient, and
+       the circuit fault that moves a model figure is aimed at ``lo_phases``, a 2 s bench.
+     - CI wall time, reported with each change to CI (design notes, "CI time").
+   * - 24
+     - A weight fit that isolates a segment by parking the others changes its share of the
+       summing-node current. At rsel = 7 the 8-unit segment reads 19 % low, an error that normal
+       operation does not have.
+     - serious
+     - The fit runs in normal mode and compares codes: a base code and three quadrant moves a
+       segment, 13 code sets a path, the two paths sharing runs on tones at 10 and 20 MHz.
+     - ``benches/weight_fit.sp`` and ``make weight-fit``.
+
+Sequences of the slice-walk sequencer
+-------------------------------------
+
+The revised plan's reviewer worked the sequencer's sequences through by hand and found no fault.
+Each is now run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Sequence
+     - Expected
+     - Covered by
+   * - Reset
+     - Every output known. With walk low the pins pass through; with walk high every segment is
+       parked.
+     - ``sequencer_reset`` (Icarus, unknown outputs counted with the count register);
+       ``sequencer_bench``
+   * - First strobe
+     - Step 0, path 1's 1-unit segment in I+, everything else parked, ``walk`` raised to the TIA
+       from the moment the pin rises
+     - ``sequencer_bench``; the ``walk`` bench, whose first window is this step
+   * - The 32 steps
+     - step = {path, quadrant, segment}, then every segment parked until walk or resetn falls
+     - ``sequencer_bench`` checks all 32 steps with random pin codes and three strobes past the end
+   * - Leaving walk mode
+     - The pins pass through at once, strobes have no effect, and re-entry starts again at step 0
+     - ``sequencer_bench``
+   * - A strobe during reset
+     - Ignored
+     - ``sequencer_bench``
+

@@ -44,7 +44,7 @@ corners="tt $(python3 -c 'import sys, tomllib; print(" ".join(c["name"] for c in
 log=build/crossed_logs
 mkdir -p $log
 # built as CI builds it, the drawn array included
-make circuits layout > $log/make.txt 2>&1
+make circuits cosim layout > $log/make.txt 2>&1
 make_status=$?
 for corner in $corners; do
   for bench in $benches; do
@@ -78,10 +78,10 @@ for corner in limits["corner"][:1] + config["corner"]:
 EOF
   echo
   if [ $make_status -ne 0 ]; then
-    echo "== make circuits layout: FAILED, exit $make_status"
+    echo "== make circuits cosim layout: FAILED, exit $make_status"
     failed=" make"
   else
-    echo "== make circuits layout: ran"
+    echo "== make circuits cosim layout: ran"
   fi
   cat $log/make.txt
   echo

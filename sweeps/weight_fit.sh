@@ -15,7 +15,7 @@ rm -rf "$tree" "$runs"
 mkdir -p "$tree" "$runs"
 git archive HEAD | tar -x -C "$tree" || { echo "weight-fit: git archive failed" >&2; exit 1; }
 cd "$tree"
-make circuits layout > "$runs/make.txt" 2>&1 || { echo "weight-fit: make circuits layout failed" >&2; exit 1; }
+make circuits cosim layout > "$runs/make.txt" 2>&1 || { echo "weight-fit: make circuits cosim layout failed" >&2; exit 1; }
 
 # 14 code sets a corner, one ngspice run each
 for corner in $corners; do
@@ -33,6 +33,6 @@ xargs -P "$jobs" -L 1 sh -c '
 ' < "$runs/jobs"
 
 cd "$root"
-$python -m baoweave_model.fit --runs "$runs" --commit "$commit" \
+$python -m baoweave_model.fitted --runs "$runs" --commit "$commit" \
   --record doc/records/weight_fit.txt --weights doc/records/weight_fit.json \
   --include benches/notch_codes.inc

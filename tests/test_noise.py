@@ -236,3 +236,33 @@ def test_every_bias_device_has_a_side():
     core = [name for name in names if name not in lines]
     assert set(core) == {"xmn1", "xmn2", "xmp1", "xmp2", "xr1", "xcn", "xcp", "xms1", "xms2", "xms3"}
     assert lines <= set(names)
+
+
+def test_noise_deck_keeps_the_sequenced_pins_low():
+    from pathlib import Path
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "noise.sp").read_text()
+    noise.check_sequenced_pins(deck)
+    with pytest.raises(MeasureError, match="code2"):
+        noise.check_sequenced_pins(deck.replace("code2=0", "code2=3"))
+    with pytest.raises(MeasureError, match="walk_on"):
+        noise.check_sequenced_pins(deck.replace("walk_on=0", ""))
+
+
+def test_receiver_cosim_file_linked_into_the_run(tmp_path):
+    root = tmp_path / "project"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "Seq.vvp").write_text("compiled")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = '.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/Seq.vvp"]\n'
+    resolved = noise.resolved_receiver(text, root, folder)
+    assert resolved == '.model seq d_cosim simulation="ivlng" sim_args=["./seq.vvp"]\n'
+    assert (folder / "seq.vvp").read_text() == "compiled"
+    with pytest.raises(MeasureError, match="make cosim"):
+        noise.resolved_receiver(text.replace("Seq.vvp", "other.vvp"), root, folder)
+
+
+def test_scaled_deck_takes_the_resolved_receiver():
+    deck = "title\n.include ../circuits/baoweave_rx.spice\n.control\nprint scaled_capacitors > noise_scaled.txt\n.endc\n"
+    lines = noise.scaled_deck(deck, [], "h", "n", "/project").splitlines()
+    assert ".include baoweave_rx.spice" in lines

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from baoweave_bench.tone import MeasureError, amplitude, column, phase_deg, read_table, tone, wrap_deg
+from baoweave_bench.tone import (MeasureError, amplitude, column, lo_free_tone, phase_deg, read_table,
+                                 tone, wrap_deg)
 
 IF = 10e6
 
@@ -75,3 +76,28 @@ def test_garbled_table_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_table(path)
+
+
+def switching_signal(time, amplitude=1e-5, phase=0.7, spikes=7e-4):
+    """An IF tone under LO-rate spikes a hundred times larger, as at a held summing node."""
+    lo = 1 / 915e6
+    spike = spikes * (np.mod(time, lo) < 0.1 * lo)
+    return amplitude * np.cos(2 * math.pi * 10e6 * time + phase) + spike
+
+
+def test_lo_free_tone_removes_the_switching_spikes():
+    time = np.sort(np.concatenate((np.linspace(0, 181e-9, 90001), [50.123e-9, 99.77e-9])))
+    signal = switching_signal(time)
+    plain = tone(time, signal, 10e6, 80e-9, 1)
+    clean = lo_free_tone(time, signal, 10e6, 80e-9, 1, 1 / 915e6)
+    assert abs(clean) == pytest.approx(1e-5, rel=2e-3)
+    assert math.degrees(np.angle(clean)) == pytest.approx(math.degrees(0.7), abs=0.2)
+    assert abs(abs(plain) / 1e-5 - 1) > 0.05
+    doubled = lo_free_tone(time, 2 * signal, 10e6, 80e-9, 1, 1 / 915e6)
+    assert abs(doubled) == pytest.approx(2e-5, rel=2e-3)
+
+
+def test_lo_free_tone_needs_half_a_period_beyond_the_window():
+    time = np.linspace(0, 180e-9, 9001)
+    with pytest.raises(MeasureError, match="half an LO period"):
+        lo_free_tone(time, switching_signal(time), 10e6, 80e-9, 1, 1 / 915e6)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from baoweave_model.codes import include_text
+from baoweave_model.codes import WEIGHTS, fitted_include, ideal_include
 from baoweave_model.weights import all_weights, notch_depth_db, notch_search, parse_angle, path_weight
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,7 +64,7 @@ def test_bad_angle_is_refused_by_the_search():
 
 def test_committed_include_is_current():
     committed = (ROOT / "benches" / "notch_codes.inc").read_text()
-    assert committed == include_text()
+    assert committed == fitted_include(WEIGHTS)
 
 
 def run_codes(*arguments):
@@ -80,7 +80,7 @@ def test_cli_writes_a_non_default_angle(tmp_path):
     text = target.read_text()
     assert f".param p1_code={code1} p2_code={code2}" in text
     assert "tone at 30 degrees" in text and f"ideal depth {depth:.1f} dB" in text
-    assert include_text(30) != include_text(45)
+    assert ideal_include(30) != ideal_include(45)
 
 
 def test_cli_prints_a_negative_angle():

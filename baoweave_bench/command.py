@@ -1,0 +1,83 @@
+"""Decks of the command benches: signoff's header and netlist, absolute includes, one ngspice each.
+
+d_cosim runs the sequencer's Icarus simulation once in an ngspice process, so a bench that needs
+two receiver transients runs two processes.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .tone import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+RECEIVER = "baoweave_rx.spice"
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+ROOT_FILE = re.compile(r'"\$ROOT/([^"]+)"')
+# XSPICE cuts the truncation-error tolerance to 1, which made the receiver decks 2.5 times slower
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa", "set xtrtol=7")
+
+
+def resolved_receiver(text, root, folder):
+    """The receiver netlist with each "$ROOT/..." file linked into the run folder, as signoff does
+    for decks. ngspice lowers the case of a d_cosim path, so each link gets a lower-case name."""
+    def link(match):
+        target = Path(root) / match.group(1)
+        if not target.is_file():
+            raise MeasureError(f"{target} is missing (make cosim builds it)")
+        place = Path(folder) / target.name.lower()
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f'"./{place.name}"'
+
+    return ROOT_FILE.sub(link, text)
+
+
+def command_deck(template, header, netlist, folder, replace=None):
+    """A bench deck with the signoff header and netlist and its own includes made absolute.
+
+    The receiver is written into the folder with its d_cosim files resolved. replace maps a line
+    of the deck, which must be there exactly once, to the line that takes its place.
+    """
+    title, body = Path(template).read_text().split("\n", 1)
+    for old, new in (replace or {}).items():
+        if body.count(old + "\n") != 1:
+            raise MeasureError(f"{Path(template).name} has no single line {old!r}")
+        body = body.replace(old + "\n", new + "\n")
+
+    def absolute(match):
+        path = (Path(template).parent / match.group(2)).resolve()
+        if path.name == RECEIVER:
+            (Path(folder) / RECEIVER).write_text(resolved_receiver(path.read_text(), ROOT, folder))
+            return match.group(1) + RECEIVER
+        return match.group(1) + str(path)
+
+    body = INCLUDE.sub(absolute, body)
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+
+
+def run_deck(folder, template, replace=None):
+    """Writes and runs one deck in folder; its log, for any figures that it echoes."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing.args[0]} is not set") from None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = Path(template).name
+    (folder / name).write_text(command_deck(template, header, netlist, folder, replace))
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    log = folder / (Path(name).stem + ".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "simulation(s) aborted" in line
+              or re.search(r"Message: .*(failed to|cannot open)|unable to open", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed: {errors[0] if errors else done.returncode}")
+    return text

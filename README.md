@@ -15,7 +15,8 @@ and current summing at the TIA input" (Section III), scaled down to two elements
  rf2 ─ rf_esd ─ slice_array_p2        ─segments 1,2,4,8─► rx_path (4 quadrant routers) ──┤
                   ▲ vddv header ◄── bias_gen ──► TIA headers, park_bias                  │
  clk_i, clk_q ──► lo_gen ──lo0..lo3 (25 %)──► both arrays                 ip qp in qn ◄──┘
- rsel, csel, walk ──────────────────────────────────────► tia (I), tia (Q) ──► out_ip out_in out_qp out_qn
+ p1_*, p2_*, walk, strobe, resetn ──► walk_sequencer ──codes──► both rx_path
+ rsel, csel ────────────────────────────────── walk ──► tia (I), tia (Q) ──► out_ip out_in out_qp out_qn
 ```
 
 ## Ports of `baoweave_rx`
@@ -28,8 +29,13 @@ and current summing at the TIA input" (Section III), scaled down to two elements
 | `p1_q0` … `p1_q7`, `p2_q0` … `p2_q7` | in | quadrant code of each path, two bits a segment, segment 1 in bits 1:0 up to segment 8 in bits 7:6 (0 to 3 for I+, Q+, I-, Q-) |
 | `p1_park0` … `p1_park3`, `p2_park0` … `p2_park3` | in | high sends that segment to the park node |
 | `rsel0` … `rsel2`, `csel0` … `csel2` | in | TIA feedback R and C codes, 7 the largest; rsel = 7 with csel = 0 is the top setting |
-| `walk` | in | slice-walk mode, which doubles the TIA current and forces the R code to 0 |
+| `walk` | in | slice-walk mode: the sequencer owns the router codes, and the TIA current is doubled with the R code forced to 0 |
+| `strobe` | in | tester strobe; each rising edge in walk mode is one step of the slice walk |
+| `resetn` | in | reset of the slice-walk sequencer, active low |
 | `vdd`, `vss` | supply | 1.8 V nominal, 1.62 to 1.98 V |
+
+The [datasheet](doc/datasheet.rst) gives the figures over the corners, the slice-walk test and
+the curves that `make plots` draws.
 
 ## Results
 
@@ -98,9 +104,11 @@ covers 74,836 µm². Path 2 keeps the schematic, with loads taken from path 1's 
 ## Use
 
 The project needs the sign-off command `signoff` (installed on the design machines under
-/opt/signoff), ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, a Python
-with the klayout module in `$PYTHON_EXE`, GNU make and Python 3. The Makefile installs the pinned
-Python packages (NumPy, pytest) into a venv under `build/` itself, so HOME is never needed.
+/opt/signoff), ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout, the SKY130 PDK under
+`$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, GNU make and Python 3. The Makefile
+installs the pinned Python packages (NumPy, pytest, cocotb, Matplotlib) into a venv under `build/`
+itself, so HOME is never needed.
 
 The main job, the notch bench at the typical corner (two receiver transients, about half an hour
 of one core):
@@ -123,9 +131,11 @@ One bench at one corner, and the whole sign-off of both configurations:
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-Longer runs are make targets whose results go to `doc/records/`: `make notch-mismatch` (the notch
-with fixed-seed mismatch at the extreme corners) and `make crossed-corners` (each block's shortest
-bench at twelve crossings of process, supply, temperature and passives). After a change to the
+Longer runs are make targets whose results go to `doc/records/`: `make weight-fit` (the segment
+weights of both paths at the three corners, the minimax code search and `benches/notch_codes.inc`,
+about six CPU hours), `make notch-mismatch` (the notch with fixed-seed mismatch at the extreme
+corners) and `make crossed-corners` (each block's shortest bench at twelve crossings of process,
+supply, temperature and passives). `make plots` draws the datasheet's curves into `doc/plots/`. After a change to the
 layout, `make p2-loads` takes path 2's loads from a new extraction, the hold capacitors on the
 segment lines in `circuits/rx_path.spice` are resized from the same extraction (each line's share
 of capacitance per unit must stay equal; `tests/test_hold_caps.py` fails until they are), and `make layout-png` redraws the picture above.
@@ -138,9 +148,11 @@ of capacitance per unit must stay equal; `tests/test_hold_caps.py` fails until t
 | `layout/` | the klayout.db script of the slice array and its picture |
 | `benches/` | plain ngspice decks, one per sign-off bench, and the shared stimulus |
 | `baoweave_bench/` | the measurements run on the decks' output (tones, noise, settling) |
-| `baoweave_model/` | the Python model: constellation and notch code search |
+| `baoweave_model/` | the Python model: gain from the block runs, LNTA desensitisation, weight fit, notch code search, the slice-walk sequence, the datasheet's curves |
+| `rtl/` | the slice-walk sequencer in SystemVerilog and its wrapper for ngspice's d_cosim |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
 | `tools/` | generators of path 2's schematic from path 1's extraction |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | the crossed-corner configuration and its script |
+| `sweeps/` | the crossed-corner configuration and its script, the weight-fit script |
 | `doc/` | design review, design notes, records of the long runs |
-| `tests/` | unit tests, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests, the sequencer's cocotb bench and reset test in `tests/sequencer/`, and the planted faults in `tests/faults/` |
