@@ -102,12 +102,14 @@ weight-fit: venv
 .PHONY: plots
 WEIGHTS ?= doc/records/weight_fit.json
 SIGNOFF_RUN ?= build/signoff/baoweave
+# how the gain curve names that run, such as "of the clean-clone CI on COMMIT"
+RUN_NAME ?=
 PLOTS_DIR ?= doc/plots
 
 plots: circuits layout venv
 	@start=$$(date +%s); \
 	$(PYTHON) -m baoweave_model.plots --weights $(WEIGHTS) --codes benches/notch_codes.inc \
-	  --signoff-run $(SIGNOFF_RUN) --runs build/plots --out $(PLOTS_DIR) \
+	  --signoff-run $(SIGNOFF_RUN) $(if $(RUN_NAME),--run-name "$(RUN_NAME)") --runs build/plots --out $(PLOTS_DIR) \
 	  --commit "commit $$(git describe --always --dirty)" --signoff $(SIGNOFF); status=$$?; \
 	echo "plots: $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -291,9 +291,9 @@ def gain_figures(run):
             "model": model}
 
 
-def draw_gain(run, path):
+def draw_gain(run, path, name=None):
     series = gain_figures(run)
-    figure, axes = new_figure(f"made by make plots from the sign-off run in {run}")
+    figure, axes = new_figure(f"made by make plots from the sign-off run {name or 'in ' + str(run)}")
     places = np.arange(len(CORNERS))
     styles = {"transistor, gain bench": ("s", -0.12), "transistor, model bench": ("D", 0.0),
               "model": ("o", 0.12)}
@@ -350,6 +350,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, required=True, help="folder for the model_lnta runs")
     parser.add_argument("--out", type=Path, required=True, help="folder of the PNGs")
     parser.add_argument("--commit", required=True, help="commit named in the in-notch curve")
+    parser.add_argument("--run-name", help="how the gain curve's footer names the sign-off run")
     parser.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
 
@@ -374,7 +375,8 @@ def main(argv=None):
                                                   args.out / "beam_pattern.png"))
     attempt("notch_vs_angle.png",
             lambda: draw_notch(load_fits(args.weights), args.out / "notch_vs_angle.png"))
-    attempt("gain_corners.png", lambda: draw_gain(args.signoff_run, args.out / "gain_corners.png"))
+    attempt("gain_corners.png",
+            lambda: draw_gain(args.signoff_run, args.out / "gain_corners.png", args.run_name))
 
     def compression():
         folders = {corner: job.result() for corner, job in jobs.items()}

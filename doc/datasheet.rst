@@ -119,10 +119,9 @@ taken with a 925 MHz tone, so the IF is 10 MHz.
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of ``signoff run`` on commit da1a973 (the circuits of
-commit 69e8bc8), which repeated the figures of the run on commit e929fcd. In the receiver's benches
-path 1's slice array is the extracted layout and path 2 the schematic with the extraction's loads,
-marked "extracted" below. The block benches of the TIA and the LO generator simulate schematics.
+All figures come from the clean-clone CI run of ``signoff run`` on commit 889b950. In the
+receiver's benches path 1's slice array is the extracted layout and path 2 the schematic with the
+extraction's loads, marked "extracted" below, and the sequencer's RTL runs inside the receiver. The block benches of the TIA and the LO generator simulate schematics.
 Typical is the tt corner, and min and max are taken over the three corners.
 
 .. list-table::
@@ -138,9 +137,9 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - Source
    * - Notch depth (dB)
      - 45° tone, notch pair against both paths in phase
-     - 26.4
-     - 28.6
-     - 49.2
+     - 26.8
+     - 28.5
+     - 49.1
      - ≥ 20
      - extracted
    * - Conversion gain (dB)
@@ -153,8 +152,8 @@ Typical is the tt corner, and min and max are taken over the three corners.
    * - Supply rejection at 10 MHz (dB)
      - differential, referred to the conversion gain
      - 56.1
-     - 62.2
-     - 62.2
+     - 61.6
+     - 61.6
      - ≥ 40
      - extracted
    * - Supply rejection with mismatch (dB)
@@ -166,23 +165,23 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - extracted
    * - Slice-walk error, 2-unit segment (%)
      - against twice the 1-unit segment
-     - 1.0
-     - 2.8
-     - 2.8
+     - 0.5
+     - 0.5
+     - 2.4
      - ≤ 10
      - extracted
    * - Slice-walk error, 4-unit segment (%)
      - against four times the 1-unit segment
-     - 1.9
-     - 3.0
-     - 4.1
+     - 1.7
+     - 1.7
+     - 4.3
      - ≤ 10
      - extracted
    * - Slice-walk error, 8-unit segment (%)
      - against eight times the 1-unit segment
-     - 2.8
-     - 6.1
-     - 6.8
+     - 2.7
+     - 4.5
+     - 6.7
      - ≤ 10
      - extracted
    * - Noise figure, estimate (dB)
@@ -229,16 +228,16 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - extracted
    * - Quadrature phase error (°)
      - Q against I at the corner code
-     - 0.07
-     - 0.17
-     - 0.25
+     - 0.04
+     - 0.04
+     - 0.19
      - ≤ 5
      - extracted
    * - Quadrature gain error (dB)
      - Q against I at the corner code
      - 0.03
-     - 0.11
-     - 0.11
+     - 0.10
+     - 0.10
      - ≤ 0.5
      - extracted
    * - TIA step overshoot (%)
@@ -271,16 +270,16 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - schematic
    * - In-notch B1dB (dBm)
      - blocker desensitising the wanted signal by 1 dB, from the model
-     - not measured
-     -
-     -
+     - -14.1
+     - -12.8
+     - -12.2
      - ≥ -25 (stretch)
      - model
    * - Model against transistors, conversion gain (dB)
      - both paths in phase, top TIA setting
-     - not measured
-     -
-     -
+     - 0.06
+     - 0.45
+     - 0.45
      - ≤ 1
      - model
 
@@ -295,10 +294,11 @@ walk row needs, lower the mixer-side load and so raise the LNTA input impedance.
 ("Input match under the notch codes" and "Slice walk on the extracted array") record the attempts.
 Both rows stand open in the sign-off.
 
-The in-notch B1dB and the model's gain agreement have no figure yet, because the model bench was
-not part of the run above. With the blocker in the notch the TIA sees only its residual, while each
-LNTA sees all of it, so the LNTA sets the in-notch compression. The model takes it from a bench of
-path 1's LNTA alone, whose curve is shown below.
+The model predicts the conversion gain from block runs at each corner (the paths as Norton sources
+at the summing nodes, the TIA's input impedance and transimpedance) and is compared with a receiver
+transient at the same corner. With the blocker in the notch the TIA sees only its residual, while
+each LNTA sees all of it, so the LNTA sets the in-notch compression. The model takes it from a
+bench of path 1's LNTA alone, with the ESD pair as its capacitance, whose curve is shown below.
 
 Notch code pair
 ---------------
@@ -315,10 +315,12 @@ grid's own quantisation, so the search runs on weights fitted per segment and pe
 ss_cold and ff_hot (``make weight-fit``). It keeps the pair whose shallowest corner, worse of I and
 Q, is deepest. Nothing is trimmed, so that one pair serves every corner.
 
-The figures above were taken with codes 6 and 150 (path 1 at 11 − 2j units, path 2 at −9 − 6j
-units), which the same search picked on the ideal grid, where that pair leaves a residual of 3.7 %
-of w1 and 34.0 dB of depth. The fitted search writes its pair into the benches' code include, whose
-header names its run, and every later transistor run uses it.
+The search picked codes 241 and 65 (path 1 at 2 + 11j units, path 2 at 6 − 9j units), which is
+the ideal grid's best pair, 6 and 150, turned by a quarter turn in both paths. The fit predicted
+27.1 dB at its shallowest corner (ff_hot), and the notch bench measured 26.8 dB there. The fitted
+weights do not add exactly, because the segments interact through the summing nodes at tt and
+ff_hot, so the fit ranks pairs only roughly and every pair is confirmed by the notch bench. The
+benches read the pair from ``benches/notch_codes.inc``, whose header names the fit's run.
 
 Curves
 ------
@@ -334,7 +336,9 @@ draws them all, and fails if any of them cannot be drawn.
 .. figure:: plots/notch_vs_angle.png
 
    Model notch depth against the blocker's angle, with the search's own pair at each angle, for
-   each fitted corner and the shallowest of them.
+   each fitted corner and the shallowest of them. The fitted weights ignore the interaction
+   between segments, so a point can be several dB off the transistors (design notes, "Weight
+   fit"), and the curve shows the trend rather than a guaranteed depth.
 
 .. figure:: plots/in_notch_compression.png
 
@@ -365,7 +369,7 @@ clocks run at 915 MHz.
    as the 5-bit field {path, quadrant, segment}: bit 4 selects the path (0 for path 1), bits 3:2 the
    quadrant (I+, Q+, I-, Q-) and bits 1:0 the segment (1, 2, 4 and 8 units). Only the selected
    segment is connected, and every other segment of both paths is parked.
-4. After each strobe the tester waits for the output to settle (20 ns in the testbench) and then
+4. After each strobe the tester waits for the output to settle (60 ns in the testbench) and then
    measures the 10 MHz IF tone at the differential I output (``out_ip``, ``out_in``) over one IF
    period (100 ns).
 5. After step 31 the next strobe parks every segment again until ``walk`` or ``resetn`` falls.

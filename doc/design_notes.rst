@@ -555,7 +555,9 @@ commit e9dd207 with the sequencer in ``baoweave_rx``, gave:
      - 42.5 dB
      - 42.9 dB
 
-The model is within 0.4 dB of the transistors at every corner. The TIA's input impedance takes a
+The model is within 0.4 dB of the transistors at every corner. In the clean-clone CI run of
+commit 889b950, with the sequencer loaded, the errors were 0.45 dB at tt, 0.06 dB at ss_cold and
+0.37 dB at ff_hot. The TIA's input impedance takes a
 larger share of the gain than the gain budget assumed, because the paths' node resistance is
 about twice the 170 Ω that the budget assumed. Each model run took about 30 CPU minutes with
 other runs on the machine: 4 for the LNTA sweep, 10 for the two path runs and 16 for the receiver
@@ -680,3 +682,55 @@ its segments carry the same share of the weight in other quadrants. Its shallowe
 0.3 dB deeper, which is what the search is for, but the fit mispredicted tt and ss_cold by 6 and
 16 dB, for the reason above. The fit therefore ranks pairs only roughly, and a pair must still be
 confirmed by the notch bench.
+
+The sequencer inside the receiver
+---------------------------------
+
+``baoweave_rx`` runs the sequencer's own RTL through XSPICE d_cosim with Icarus
+(``rtl/walk_sequencer_cosim.sv`` packs its ports into one input and one output vector). ADC bridges
+read the pins at vdd/2, and DAC bridges with 100 ps edges drive the routers' decoders and the TIA's
+``walk`` input. The bridges stand for the logic's output drivers. Three limits of d_cosim shaped
+the benches.
+
+- Icarus runs once in an ngspice process. From the second analysis on, ngspice reports
+  mismatched port counts and every sequencer output stays low. ``notch`` and ``psrr``, which need
+  two receiver transients, are therefore command benches that run their deck twice, in two
+  processes. The psrr mismatch samples see the same draws in both, because signoff's header sets
+  the seed and the two decks differ only in one parameter.
+- d_cosim drives nothing at an operating point, so every operating point sees all codes at 0 and
+  ``walk`` low. The noise deck's pins are all 0, and ``noise.py`` refuses a deck whose pins are
+  not. In the walk run the TIA's doubled current only starts after the operating point and takes
+  about 300 ns to settle, so the first walk window opens at 300 ns.
+- XSPICE lowers the truncation-error tolerance from 7 to 1, which made every receiver deck about
+  2.5 times slower. ``set xtrtol=7`` restores the old step control. The gain at tt then read
+  43.42 dB against 43.43 dB before the sequencer (``signoff sim`` of ``gain`` on the working tree
+  before commit 889b950), and the noise estimate and start-up time did not move.
+
+The first model runs at ss_cold and ff_hot included the receiver with its d_cosim path unresolved,
+because a command bench's own decks do not get signoff's ``$ROOT``. Icarus did not load, and the
+outputs stayed low, which is the corner code that the gain run wants, so those figures stand. The
+command benches now link the compiled sequencer into their run folder, and fail on "unable to open".
+
+Slice walk under the sequencer
+------------------------------
+
+``walk`` is one run a corner. The tester holds ``walk`` high, releases ``resetn`` at 5 ns and
+strobes four times, and each segment of path 1 in I+ is measured over one IF period after 60 ns of
+settling. The first trial, with 20 ns of settling and the window ending on the next strobe, read
+0.08, 1.72 and 4.36 % at tt against 2.85, 3.01 and 6.08 % from the four separate runs before it
+(``signoff sim`` on the working tree before commit 889b950). Moving a one-period window by up to
+20 ns moved every amplitude by 1 to 2 %, even in the old data, because the window holds 91.5 LO
+periods. The windows now average over one LO period first (``lo_free_tone``) and end one LO period
+before the next strobe. The figures of the final bench come from the CI run (README).
+
+The clean-clone CI run of commit 889b950, which added the model bench, the sequenced walk, the
+sequencer's benches and flow and two faults, took 3,471 s (58 minutes) on 8 cores, with exit 0.
+The benches of the receiver took 3,369 s of it. Sign-off started ``notch``, ``psrr`` and ``gain``
+first and ``walk`` and ``model`` about 20 minutes in, and each of those two takes about 30 CPU
+minutes a corner, so they set the end. That is about twice the 30 minutes aimed at. The savings
+made so far are the sequenced walk (one run of 881 ns a corner against four of 180 ns that each
+started from an operating point), 141 ns path runs in the model with the LO-period average, and
+the model's circuit fault aimed at ``lo_phases`` instead of the model bench. The next saving
+would be the model's receiver transient, which repeats the gain bench's first 180 ns, but
+benches share no results, so it stays.
+

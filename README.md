@@ -40,56 +40,51 @@ the curves that `make plots` draws.
 ## Results
 
 Path 1's slice array is simulated as extracted from its layout in every receiver bench, and path 2
-as its schematic with the loads of that extraction. The design was last changed by commit 69e8bc8,
-which put hold capacitors on the segment lines (see the design notes). The extracted column comes
-from the clean-clone CI run of commit e929fcd (the circuits of 69e8bc8; `.ci/run` with an empty
-HOME, 2,794 s on 8 cores, `SIGNOFF OPEN` for the receiver with only listed items open and
-`SIGNOFF PASS` for the drawn array). The noise figure is an estimate from `.noise` with the mixer
-frozen in one phase.
+as its schematic with the loads of that extraction. The sequencer's RTL runs inside every receiver
+bench through d_cosim. The figures come from the clean-clone CI run of commit 889b950 (`.ci/run`
+with an empty HOME, 3,471 s on 8 cores, exit 0): `SIGNOFF OPEN` for the receiver with only the two
+listed return-loss rows open, `SIGNOFF PASS` for the drawn array, and all four planted faults
+caught. The noise figure is an estimate from `.noise` with the mixer frozen in one phase.
 
-The schematic column, for the rows that the drawn array touches, comes from `signoff sim
---schematic` on 69e8bc8. There path 1 is the array's schematic, which holds no wire loads, while
-path 2 keeps the extraction's loads, and the line capacitors are sized for the drawn lines. The
-two paths then differ by 150 to 200 fF a line, which costs the notch 11 to 35 dB: the notch needs
-both paths drawn alike. These schematic figures judge no row.
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| `notch_depth_typical` | ≥ 20 dB | 28.5 dB | tt |
+| `notch_depth` | ≥ 20 dB | 26.8 dB (ss_cold 49.1 dB) | ff_hot |
+| `conversion_gain` | ≥ 26 dB | 37.3 dB | ss_cold |
+| `supply_rejection` | ≥ 40 dB | 56.1 dB | ff_hot |
+| `supply_rejection_mismatch` | ≥ 40 dB | 42.7 dB | ss_cold, sample 2 of 4 |
+| `slice_walk_2` | ≤ 10 % | 2.4 % | ff_hot |
+| `slice_walk_4` | ≤ 10 % | 4.3 % | ff_hot |
+| `slice_walk_8` | ≤ 10 % | 6.7 % (tt 4.5 %) | ff_hot |
+| `noise_figure` (estimate) | ≤ 9 dB | 8.90 dB | ss_cold, 85 °C |
+| `power` | ≤ 40 mW | 39.3 mW | tt |
+| `model_gain_agreement` | ≤ 1 dB | 0.45 dB (model 43.0, transistors 43.5 dB) | tt |
+| `in_notch_b1db` (stretch, model) | ≥ -25 dBm | -14.1 dBm | ss_cold |
+| `tia_stability` | ≤ 15 % | 8.2 % | ss_cold |
+| `lnta_stability` | ≤ 15 % | 0 % | all |
+| `startup` | ≤ 1000 ns | 860 ns | ff_hot |
+| `sequencer_bench`, `sequencer_checks` | 0 failures, ≥ 16 checks | 0 of 53 | |
+| `sequencer_reset` | 0 unknown outputs | 0 | |
+| `sequencer_setup_slack`, `_hold_slack` | ≥ 0 ns | 57.4 ns (slow), 0.33 ns (fast) | 5 % derate |
+| `sequencer_route_violations` | 0 | 0 | |
+| `array_lnta_stability` (drawn array) | ≤ 15 % | 0 % | all |
+| `input_match` (own) | ≥ 10 dB | 9.6 dB, missed | ff_hot |
+| `input_match_notch` (own) | ≥ 10 dB | 6.2 dB, missed (tt 9.3 dB, also missed) | ff_hot |
+| `quadrature_phase` (own) | ≤ 5° | 0.19° | ff_hot |
+| `quadrature_balance` (own) | ≤ 0.5 dB | 0.10 dB | tt |
+| `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V |
+| `startup_low_supply` (own) | ≤ 1000 ns | 905 ns | ff_hot, 1.62 V |
+| `walk_summing_impedance`, `_supply` (own) | ≤ 40 Ω | 33.3 Ω | ff_hot, 1.62 V |
 
-| Row | Limit | Worst, extracted | Corner | Schematic |
-|---|---|---|---|---|
-| `notch_depth_typical` | ≥ 20 dB | 28.6 dB | tt | 15.3 dB |
-| `notch_depth` | ≥ 20 dB | 26.4 dB (ss_cold 49.2 dB) | ff_hot | 14.3 dB (ss_cold) |
-| `conversion_gain` | ≥ 26 dB | 37.3 dB | ss_cold | |
-| `supply_rejection` | ≥ 40 dB | 56.1 dB | ff_hot | |
-| `supply_rejection_mismatch` | ≥ 40 dB | 42.7 dB | ss_cold, sample 2 of 4 | |
-| `slice_walk_2` | ≤ 10 % | 2.8 % | tt | not run |
-| `slice_walk_4` | ≤ 10 % | 4.1 % | ff_hot | not run |
-| `slice_walk_8` | ≤ 10 % | 6.8 % (ss_cold 2.8 %) | ff_hot | 6.9 % high (ss_cold) |
-| `noise_figure` (estimate) | ≤ 9 dB | 8.90 dB | ss_cold, 85 °C | |
-| `power` | ≤ 40 mW | 39.3 mW | tt | |
-| `startup` | ≤ 1000 ns | 860 ns | ff_hot | |
-| `tia_stability` | ≤ 15 % | 8.2 % | ss_cold | |
-| `lnta_stability` | ≤ 15 % | 0 % | all | |
-| `array_lnta_stability` | ≤ 15 % | 0 % | all | |
-| `model_gain_agreement` | ≤ 1 dB | not built | | |
-| `in_notch_b1db` (stretch) | ≥ -25 dBm | not built | | |
-| `sequencer_*` (six rows) | | not built | | |
-| `input_match` (own) | ≥ 10 dB | 9.6 dB, missed | ff_hot | |
-| `input_match_notch` (own) | ≥ 10 dB | 6.2 dB, missed (tt 9.3 dB, also missed) | ff_hot | |
-| `quadrature_phase` (own) | ≤ 5° | 0.25° | ff_hot | |
-| `quadrature_balance` (own) | ≤ 0.5 dB | 0.11 dB | tt | |
-| `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V | |
-| `startup_low_supply` (own) | ≤ 1000 ns | 905 ns | ff_hot, 1.62 V | |
-| `walk_summing_impedance`, `_supply` (own) | ≤ 40 Ω | 33.3 Ω | ff_hot, 1.62 V | |
-
-Rows marked "own" are the project's, beside the specification's locked rows. The schematic walk
-figure is the 8-unit segment alone, from one-segment cuts of the walk deck (1.5 % low at tt, 6.9 %
-high at ss_cold, 3.6 % low at ff_hot); the 2 and 4-unit segments were not run on the schematic.
-Everything that is missed or not built yet is listed in `signoff/pending`: the model, the
-sequencer, the datasheet, their faults and rows, and the two return-loss rows. Both miss at ff_hot, where the segment lines' hold capacitors moved
-them by about 0.4 dB (design notes), and the notch-state row also misses at tt, as it already did
-in the clean-clone CI run of effe302, before those capacitors. The notch with four fixed-seed
-mismatch samples on the extracted array (`make notch-mismatch` on 69e8bc8) gave 38.0 to 44.5 dB
-at ss_cold and 26.5 to 27.8 dB at ff_hot (`doc/records/notch_mismatch.txt`). The crossed-corner
-sweep on 69e8bc8 missed no row (`doc/records/crossed_corners.txt`).
+Rows marked "own" are the project's, beside the specification's locked rows. The notch uses codes
+241 and 65, which the minimax search over the fitted weights chose (`make weight-fit`,
+`doc/records/weight_fit.txt`). The slice-walk rows come from one sequenced run a corner, strobed
+like a tester. Everything that is missed is listed in `signoff/pending`: the two return-loss rows,
+which miss at ff_hot, and the notch-state row also at tt. The design notes record their attempts.
+The notch with four fixed-seed mismatch samples on the extracted array (`make notch-mismatch` on
+69e8bc8, with codes 6 and 150) gave 38.0 to 44.5 dB at ss_cold and 26.5 to 27.8 dB at ff_hot
+(`doc/records/notch_mismatch.txt`). The crossed-corner sweep on 69e8bc8 missed no row
+(`doc/records/crossed_corners.txt`). Both records predate the sequencer and the new code pair.
 
 ## The drawn slice array
 
