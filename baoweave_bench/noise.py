@@ -7,12 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from baoweave_model.noise import (CONVERSION, FOLDING, baseband_factor, noise_figure_db,
+                                  rf_factor)
+
 from .command import RECEIVER, SPICE_INIT, resolved_receiver
 from .run import main, run_folder
 from .tone import MeasureError
 
-FOLDING = math.pi ** 2 / 8
-CONVERSION = math.sqrt(2) / math.pi
 F_RF = 925e6
 F_IF = 10e6
 SOURCES = ("rs1", "rs2")
@@ -136,12 +137,11 @@ def noise_figures(rf_values, baseband_values, frozen_gain):
     rf = split_noise(device_noise(rf_values), "rf")
     baseband_devices = device_noise(baseband_values)
     baseband = split_noise(baseband_devices, "baseband")
-    factor_rf = 1 + rf["rf"] / rf["source"]
-    factor_bb = baseband["baseband"] / (2 * CONVERSION ** 2 * baseband["source"])
-    factor = FOLDING * factor_rf + factor_bb
+    factor_rf = rf_factor(rf["rf"], rf["source"])
+    factor_bb = baseband_factor(baseband["baseband"], baseband["source"])
     blocks, _ = baseband_shares(baseband_devices)
     return {
-        "nf_db": 10 * math.log10(factor),
+        "nf_db": noise_figure_db(factor_rf, factor_bb),
         "rf_factor": factor_rf,
         "baseband_factor": factor_bb,
         "bias_factor": dict(blocks).get("xbias", 0.0),

@@ -284,7 +284,9 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - model
 
 The noise figure is an estimate from ``.noise`` with the mixer frozen in one phase, scaled by the
-folding factor of a 25 % four-phase mixer, because ngspice has no periodic noise analysis. Its
+folding factor of a 25 % four-phase mixer (π²/8 on the RF-side terms, with the baseband terms
+referred through the mixer's conversion of √2/π), because ngspice has no periodic noise analysis.
+The model's noise equation (``baoweave_model.noise``) combines the two sides. Its
 worst case is ss_cold at 85 °C, and the typical column gives tt at both temperature ends.
 
 Two rows are not met. The input return loss with both paths in phase is 9.6 dB at ff_hot against

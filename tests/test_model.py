@@ -159,3 +159,13 @@ def test_command_deck_links_the_receiver_files(tmp_path):
     assert ".include baoweave_rx.spice" in deck.splitlines()
     receiver = (tmp_path / "baoweave_rx.spice").read_text()
     assert "$ROOT" not in receiver and '"./walk_sequencer_cosim.vvp"' in receiver
+
+
+def test_noise_factor_folds_rf_and_refers_baseband():
+    from baoweave_model.noise import (CONVERSION, FOLDING, baseband_factor, noise_figure_db,
+                                      rf_factor)
+    assert rf_factor(1.5, 1.0) == pytest.approx(2.5)
+    assert baseband_factor(2 * CONVERSION ** 2, 1.0) == pytest.approx(1.0)
+    assert noise_figure_db(1.0, 0.0) == pytest.approx(10 * math.log10(math.pi ** 2 / 8))
+    assert noise_figure_db(2.0, 1.0) == pytest.approx(10 * math.log10(2 * FOLDING + 1))
+    assert noise_figure_db(2.0, 1.0) < noise_figure_db(2.0, 2.0) < noise_figure_db(4.0, 2.0)

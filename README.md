@@ -143,7 +143,7 @@ of capacitance per unit must stay equal; `tests/test_hold_caps.py` fails until t
 | `layout/` | the klayout.db script of the slice array and its picture |
 | `benches/` | plain ngspice decks, one per sign-off bench, and the shared stimulus |
 | `baoweave_bench/` | the measurements run on the decks' output (tones, noise, settling) |
-| `baoweave_model/` | the Python model: gain from the block runs, LNTA desensitisation, weight fit, notch code search, the slice-walk sequence, the datasheet's curves |
+| `baoweave_model/` | the Python model: gain from the block runs, noise factor, LNTA desensitisation, weight fit, notch code search, the slice-walk sequence, the datasheet's curves |
 | `rtl/` | the slice-walk sequencer in SystemVerilog and its wrapper for ngspice's d_cosim |
 | `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
 | `tools/` | generators of path 2's schematic from path 1's extraction |
