@@ -732,5 +732,6 @@ made so far are the sequenced walk (one run of 881 ns a corner against four of 1
 started from an operating point), 141 ns path runs in the model with the LO-period average, and
 the model's circuit fault aimed at ``lo_phases`` instead of the model bench. The next saving
 would be the model's receiver transient, which repeats the gain bench's first 180 ns, but
-benches share no results, so it stays.
+benches share no results, so it stays. The clean-clone run of commit e74a67f, which moved the noise factor
+equation into the model, took 3,481 s with the same figures.
 

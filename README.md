@@ -42,7 +42,8 @@ the curves that `make plots` draws.
 Path 1's slice array is simulated as extracted from its layout in every receiver bench, and path 2
 as its schematic with the loads of that extraction. The sequencer's RTL runs inside every receiver
 bench through d_cosim. The figures come from the clean-clone CI run of commit 889b950 (`.ci/run`
-with an empty HOME, 3,471 s on 8 cores, exit 0): `SIGNOFF OPEN` for the receiver with only the two
+with an empty HOME, 3,471 s on 8 cores, exit 0), and the run of commit e74a67f, which added the
+model's noise equation, repeated every figure in 3,481 s: `SIGNOFF OPEN` for the receiver with only the two
 listed return-loss rows open, `SIGNOFF PASS` for the drawn array, and all four planted faults
 caught. The noise figure is an estimate from `.noise` with the mixer frozen in one phase.
 
@@ -110,8 +111,9 @@ of one core):
 
     make notch
 
-On a fresh clone with an empty HOME (commit da1a973) it took 1,298 s and printed a notch of
-28.6 dB. It ends with a non-zero status while a row that it judges is missed, as
+On a fresh clone with an empty HOME (commit e74a67f) it printed a notch of 28.5 dB. It took
+3,555 s there because it ran at low priority beside a CI run; alone it took 1,298 s on commit
+da1a973. It ends with a non-zero status while a row that it judges is missed, as
 `input_match_notch` is at tt (9.3 dB, listed in `signoff/pending`).
 
 The tests of the model, the generators and the bench measurements:
