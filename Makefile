@@ -56,9 +56,9 @@ notch-mismatch: circuits cosim layout venv
 	    --out build/signoff/notch_mismatch_$$corner >> $$record 2>&1 || status=1; \
 	done; cp $$record doc/records/notch_mismatch.txt; cat $$record; exit $$status
 
-# notch code pair from the model's search
+# notch code pair from the model's search over the recorded weight fit
 codes: venv
-	$(PYTHON) -m baoweave_model.codes --write benches/notch_codes.inc
+	$(PYTHON) -m baoweave_model.codes --weights $(WEIGHTS) --write benches/notch_codes.inc
 
 # path 2 keeps the array's schematic under a name of its own, with the loads of path 1
 circuits: circuits/slice_array_p2.spice

@@ -3,14 +3,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from baoweave_model.noise import (CONVERSION, FOLDING, baseband_factor, noise_figure_db,
                                   rf_factor)
 
-from .command import RECEIVER, SPICE_INIT, resolved_receiver
+from .command import run_deck
 from .run import main, run_folder
 from .tone import MeasureError
 
@@ -29,6 +28,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 ARRAY_CELLS = {"slice_array": "xdut.xa1", "slice_array_p2": "xdut.xa2"}
 SCALE = 92.5
 DECK = Path(__file__).resolve().parent.parent / "benches" / "noise.sp"
+SCALED_PRINT = "print scaled_capacitors > noise_scaled.txt"
 SEQUENCED_PINS = ("code1", "code2", "park1", "park2", "walk_on")
 
 
@@ -224,50 +224,26 @@ def check_sequenced_pins(deck_text):
                            "low at every operating point")
 
 
-def scaled_deck(deck_text, capacitors, header, netlist, root):
-    """The noise deck with the signoff header, the netlist and the array capacitors scaled."""
-    marker = "print scaled_capacitors > noise_scaled.txt"
-    if deck_text.count(marker) != 1:
-        raise MeasureError("the noise deck has no single scaled_capacitors print")
+def scaling_lines(capacitors):
+    """Control lines that scale every array capacitor, placed ahead of the scaled_capacitors print."""
     lines = [f"let scaled_capacitors = {len(capacitors)}"]
     for name in capacitors:
         lines.append(f"let value = @c.{name}.c1[capacitance]")
         lines.append(f"alter @c.{name}.c1[capacitance] = value*{SCALE}")
-    text = deck_text.replace(marker, "\n".join(lines) + "\n" + marker)
-    title, body = text.split("\n", 1)
-    body = body.replace(f".include ../circuits/{RECEIVER}", f".include {RECEIVER}")
-    body = body.replace(".include ../circuits/", f".include {root}/circuits/")
-    body = body.replace(".include receiver_stimulus.inc", f".include {root}/benches/receiver_stimulus.inc")
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+    return lines + [SCALED_PRINT]
 
 
 def simulate():
-    """Writes and runs the deck of a command bench in the run folder."""
-    folder = run_folder()
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise MeasureError(f"{missing.args[0]} is not set") from None
-    root = DECK.parent.parent
+    """Runs the noise deck in the run folder with the array capacitors scaled."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasureError("SIGNOFF_NETLIST is not set")
     try:
         capacitors = array_capacitors(Path(netlist).read_text())
-        deck_text = DECK.read_text()
-        receiver = (root / "circuits" / RECEIVER).read_text()
+        check_sequenced_pins(DECK.read_text())
     except OSError as error:
         raise MeasureError(f"cannot read {error.filename}: {error.strerror}") from None
-    check_sequenced_pins(deck_text)
-    (folder / RECEIVER).write_text(resolved_receiver(receiver, root, folder))
-    deck = folder / "noise.sp"
-    deck.write_text(scaled_deck(deck_text, capacitors, header, netlist, root))
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    with open(folder / "noise.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = (folder / "noise.log").read_text()
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")
-              or re.search(r"Message: .*(failed to|cannot open)|unable to open", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed: {errors[0] if errors else done.returncode}")
+    run_deck(run_folder(), DECK, {SCALED_PRINT: "\n".join(scaling_lines(capacitors))})
     return len(capacitors)
 
 

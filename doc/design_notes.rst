@@ -521,7 +521,8 @@ with i1 and i2 the paths' differential Norton currents per volt of matched input
 their node resistances. The LNTA run (``benches/model_lnta.sp``) gives Gm and the output
 resistance through the mixer held in phase 0, and ``lo_phases`` gives the four phase widths.
 ``signoff sim signoff/baoweave.toml model`` at each corner, path 1 extracted, on the circuits of
-commit e9dd207 with the sequencer in ``baoweave_rx``, gave:
+commit e9dd207 with the sequencer in ``baoweave_rx`` but not loaded (see "The sequencer inside the
+receiver"), gave:
 
 .. list-table::
    :header-rows: 1

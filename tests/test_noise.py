@@ -3,6 +3,7 @@ import math
 import pytest
 
 from baoweave_bench import noise
+from baoweave_bench.command import resolved_receiver
 from baoweave_bench.tone import MeasureError
 
 BIAS_CORE = "m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
@@ -198,18 +199,16 @@ def test_array_without_capacitors_fails(netlist):
         noise.array_capacitors(netlist)
 
 
-def test_scaled_deck_includes_and_alters():
-    deck = "title\n.include ../circuits/rx_path.spice\n.include receiver_stimulus.inc\n.control\n" \
-           "print scaled_capacitors > noise_scaled.txt\n.endc\n.end\n"
-    text = noise.scaled_deck(deck, ["xdut.xa1.x70"], "/run/header.spice", "/run/cells.spice", "/project")
-    lines = text.splitlines()
-    assert lines[:3] == ["title", ".include /run/header.spice", ".include /run/cells.spice"]
-    assert ".include /project/circuits/rx_path.spice" in lines
-    assert ".include /project/benches/receiver_stimulus.inc" in lines
-    assert "let scaled_capacitors = 1" in lines
-    assert "alter @c.xdut.xa1.x70.c1[capacitance] = value*92.5" in lines
-    with pytest.raises(MeasureError):
-        noise.scaled_deck(deck.replace("print scaled", "print other"), [], "h", "n", "/project")
+def test_noise_deck_scales_the_array_capacitors(tmp_path):
+    from baoweave_bench.command import command_deck
+    replace = {noise.SCALED_PRINT: "\n".join(noise.scaling_lines(["xdut.xa1.x70"]))}
+    lines = command_deck(noise.DECK, "/run/header.spice", "/run/cells.spice", tmp_path,
+                         replace).splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".include baoweave_rx.spice" in lines
+    scaled = lines.index("let scaled_capacitors = 1")
+    assert lines[scaled + 2] == "alter @c.xdut.xa1.x70.c1[capacitance] = value*92.5"
+    assert lines[scaled + 3] == noise.SCALED_PRINT
 
 
 def test_simulate_without_signoff_settings_fails(tmp_path, monkeypatch):
@@ -255,14 +254,8 @@ def test_receiver_cosim_file_linked_into_the_run(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
     text = '.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/Seq.vvp"]\n'
-    resolved = noise.resolved_receiver(text, root, folder)
+    resolved = resolved_receiver(text, root, folder)
     assert resolved == '.model seq d_cosim simulation="ivlng" sim_args=["./seq.vvp"]\n'
     assert (folder / "seq.vvp").read_text() == "compiled"
     with pytest.raises(MeasureError, match="make cosim"):
-        noise.resolved_receiver(text.replace("Seq.vvp", "other.vvp"), root, folder)
-
-
-def test_scaled_deck_takes_the_resolved_receiver():
-    deck = "title\n.include ../circuits/baoweave_rx.spice\n.control\nprint scaled_capacitors > noise_scaled.txt\n.endc\n"
-    lines = noise.scaled_deck(deck, [], "h", "n", "/project").splitlines()
-    assert ".include baoweave_rx.spice" in lines
+        resolved_receiver(text.replace("Seq.vvp", "other.vvp"), root, folder)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from baoweave_bench import noise
+from baoweave_bench.command import resolved_receiver
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -22,7 +22,7 @@ def word(value, name, width):
 
 
 def deck(folder, pins):
-    receiver = noise.resolved_receiver((ROOT / "circuits" / "baoweave_rx.spice").read_text(), ROOT, folder)
+    receiver = resolved_receiver((ROOT / "circuits" / "baoweave_rx.spice").read_text(), ROOT, folder)
     (folder / "baoweave_rx.spice").write_text(receiver)
     sources = [f"V{name} {name} 0 {VDD * level}" for name, level in pins.items()]
     checks = []
