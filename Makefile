@@ -11,9 +11,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PACKAGES := numpy==2.4.6 pytest==8.3.4 cocotb==2.1.0 matplotlib==3.11.2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# caches stay in the build, never in HOME
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit
+.PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit power-table
 
 all: circuits test
 
@@ -55,6 +58,20 @@ notch-mismatch: circuits cosim layout venv
 	  $(SIGNOFF) sim $(CONFIG) notch --corner $$corner --samples 4 \
 	    --out build/signoff/notch_mismatch_$$corner >> $$record 2>&1 || status=1; \
 	done; cp $$record doc/records/notch_mismatch.txt; cat $$record; exit $$status
+
+# receiver supply power at every corner and both supply ends, recorded in doc/records
+power-table: circuits cosim layout venv
+	mkdir -p doc/records build/power
+	status=0; record=build/power/power.txt; \
+	{ echo "# written by make power-table on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
+	  echo "# receiver supply power in mW, LO running, both paths in phase, path 1 extracted"; } > $$record; \
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) power --corner $$corner --at vdd=1.62,1.8,1.98 \
+	    --out build/signoff/power_$$corner > build/power/$$corner.txt 2>&1 & \
+	done; wait; \
+	for corner in tt ss_cold ff_hot; do \
+	  grep -q "^power $$corner" build/power/$$corner.txt || status=1; cat build/power/$$corner.txt >> $$record; \
+	done; cp $$record doc/records/power.txt; cat $$record; exit $$status
 
 # notch code pair from the model's search over the recorded weight fit
 codes: venv

@@ -21,35 +21,40 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # device cells from the kit's Magic generators
 DEVICES = {
-    "sa_switch": "sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 1 guard 0 topc 0 botc 1",
+    "sa_switch": "sky130_fd_pr__nfet_01v8_lvt w 3 l 0.15 nf 1 guard 0 topc 0 botc 1",
     "sa_nlnta": "sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 4 guard 0",
     "sa_plnta": "sky130_fd_pr__pfet_01v8_lvt w 5 l 0.35 nf 6 guard 0 topc 1 botc 0",
     "sa_feedback": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 11.8 guard 0",
     "sa_couple": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
     "sa_cap30": "sky130_fd_pr__cap_mim_m3_1 w 30 l 30",
-    "sa_header": "sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 35 guard 0",
+    "sa_bias": "sky130_fd_pr__res_high_po_0p35 w 0.35 l 4 guard 0",
 }
 
 # unit slice pitch and channel tracks, unit coordinates in um
 UNIT_W, UNIT_H = 27.0, 29.55
 SEGMENTS = ["s1", "s2", "s4", "s8"]
 OUTPUT_Y = {f"{s}_b{k}": 1.0 + 0.6 * (4 * i + k) for i, s in enumerate(SEGMENTS) for k in range(4)}
-# A vss shield runs on each side of every LO track, so that the four phases see the same load, and
-# one below the first output, so that every output has two neighbours.
-LO_Y = {f"lo{k}": 11.2 + 1.2 * k for k in range(4)}
-SHIELD_Y = [0.4] + [10.6 + 1.2 * k for k in range(4)]
-VSS_RAIL, IN_Y, VDDV_RAIL = (15.25, 16.25), 17.25, (18.25, 19.25)
-VSS_Y, VDDV_Y = 15.75, 18.75
+# The LO tracks are of minimum width and spread 0.8 um apart between a vss shield and the vss
+# rail, so each sees the same two neighbours at the same distance without a shield of its own; one
+# more shield sits below the first output, so that every output has two neighbours.
+LO_Y = {f"lo{k}": 11.72 + 0.94 * k for k in range(4)}
+LO_HALF = 0.07
+SHIELD_Y = [0.4, 10.75]
+VSS_RAIL, IN_Y, PG_Y, VDD_RAIL = (15.45, 16.25), 17.25, 17.85, (18.25, 19.25)
+VSS_Y, VDD_Y = 15.85, 18.75
 STUB_Y = VSS_RAIL[0] + 0.2
 
 # device band, all of it above the channel
-BAND = VDDV_RAIL[1] + 0.6
-SWITCH_X, SWITCH_Y = [1.6 + 2.2 * k for k in range(4)], BAND + 3.0
+BAND = VDD_RAIL[1] + 0.6
+# 3 um switches, their drains level with the 5 um cells that the device band was laid out for
+SWITCH_X, SWITCH_HALF = [1.6 + 2.2 * k for k in range(4)], 1.5
+SWITCH_Y = BAND + 3.0 - (2.5 - SWITCH_HALF)
 NMOS_X, NMOS_Y = 11.8, BAND + 1.65
 PMOS_X, PMOS_Y = 16.6, BAND + 3.65
 RES_X, RES_Y = 16.5, BAND + 8.25
 CAP_X, CAP_Y = 12.9, BAND - 8.55
 MIX_Y, OUT_Y, GATE_Y = BAND + 6.5, NMOS_Y + 0.5, PMOS_Y + 2.67
+PG_X = 21.0
 TAP_X = 13.6
 
 # segment of each real unit, top row first
@@ -59,6 +64,9 @@ GRID = ["s8 s8 s4 s8 s8",
         "s4 s2 s1 s2 s4",
         "s8 s8 s4 s8 s8"]
 COLUMNS, ROWS = 7, 5
+
+# PMOS gate coupling capacitor, columns and rows of 30 x 30 um units
+PG_COUPLING = (4, 2)
 
 
 def generate_devices():
@@ -111,6 +119,15 @@ class Drawing:
         self.box(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         self.box(MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
+    def pads(self, name, x, y, rotation=0):
+        """Centres of a placed device cell's met1 pads, left to right."""
+        transform = db.DCplxTrans(1, rotation, False, x, y)
+        shapes = self.layout.cell(name).shapes(self.layout.layer(*MET1))
+        snap = lambda value: round(value / 0.005) * 0.005
+        centres = ((transform * shape.dbbox()).center() for shape in shapes.each())
+        return sorted((db.DPoint(snap(point.x), snap(point.y)) for point in centres),
+                      key=lambda point: (point.x, point.y))
+
     def via_row(self, via, x1, x2, y, pitch=0.8):
         count = int((x2 - x1) / pitch) + 1
         start = (x1 + x2 - (count - 1) * pitch) / 2
@@ -153,17 +170,18 @@ def draw_unit(layout, name, segment):
     for k, x in enumerate(SWITCH_X):
         y = SWITCH_Y
         place_device("sa_switch", x, y)
-        d.box(MET1, x - 0.95, y - 2.345, x - 0.105, y - 2.045)
-        d.box(MET1, x - 0.95, 0.75, x - 0.65, y - 2.045)
+        bottom = y - SWITCH_HALF
+        d.box(MET1, x - 0.95, bottom + 0.155, x - 0.105, bottom + 0.455)
+        d.box(MET1, x - 0.95, 0.75, x - 0.65, bottom + 0.455)
         d.via1(x - 0.8, VSS_Y if dummy else OUTPUT_Y[f"{segment}_b{k}"])
-        d.box(MET1, x - 0.145, SHIELD_Y[1], x + 0.145, y - 2.505)
+        d.box(MET1, x - 0.145, SHIELD_Y[1], x + 0.145, bottom - 0.005)
         d.via1(x, VSS_Y if dummy else LO_Y[f"lo{k}"])
-        d.box(MET1, x + 0.105, y + 2.5, x + 0.395, MIX_Y + 0.15)
+        d.box(MET1, x + 0.105, y + SWITCH_HALF, x + 0.395, MIX_Y + 0.15)
         d.via1(x + 0.25, MIX_Y)
     d.box(MET2, 0.25, MIX_Y - 0.15, SWITCH_X[-1] + 0.4, MIX_Y + 0.15)
     if dummy:
         x = SWITCH_X[0]
-        d.box(MET1, x - 0.95, SWITCH_Y - 2.345, x - 0.65, MIX_Y + 0.15)
+        d.box(MET1, x - 0.95, SWITCH_Y - SWITCH_HALF + 0.155, x - 0.65, MIX_Y + 0.15)
         d.via1(x - 0.8, MIX_Y)
 
     # mixer node down onto the coupling capacitor's bottom plate
@@ -189,7 +207,7 @@ def draw_unit(layout, name, segment):
     d.via1(TAP_X, y - 0.5)
     d.via1(TAP_X, VSS_Y)
 
-    # LNTA PMOS in its own well at vddv
+    # LNTA PMOS, source and well on vdd
     x, y = PMOS_X, PMOS_Y
     place_device("sa_plnta", x, y)
     d.box(NWELL, x - 2.245, y - 4.0, x + 2.245, y + 2.82)
@@ -199,9 +217,12 @@ def draw_unit(layout, name, segment):
     for i in (-2, 0, 2):
         d.via1(x + 0.64 * i, OUT_Y)
     d.box(MET1, x - 0.15, STUB_Y, x + 0.15, y - 3.6)
-    d.via1(x, VSS_Y if dummy else VDDV_Y)
-    d.box(MET1, x - 1.755, y + 2.525, x + 1.755, y + 2.815)
-    d.via1(x - 1.6, GATE_Y)
+    d.via1(x, VSS_Y if dummy else VDD_Y)
+
+    # PMOS gate bar out to the right and down to its own track
+    d.box(MET1, x - 1.755, y + 2.525, PG_X + 0.15, y + 2.815)
+    d.box(MET1, PG_X - 0.15, STUB_Y, PG_X + 0.15, y + 2.815)
+    d.via1(PG_X, VSS_Y if dummy else PG_Y)
 
     # LNTA output up to the coupling capacitor's top plate
     d.box(MET2, NMOS_X - 0.64, OUT_Y - 0.15, 26.7, OUT_Y + 0.15)
@@ -212,8 +233,8 @@ def draw_unit(layout, name, segment):
     d.via3(26.4, OUT_Y - 0.6)
     d.box(MET4, 24.0, OUT_Y - 0.9, 26.77, OUT_Y - 0.3)
 
-    # LNTA input net
-    d.box(MET2, 9.4, GATE_Y - 0.15, PMOS_X - 1.44, GATE_Y + 0.15)
+    # LNTA input net, NMOS gate and feedback resistor
+    d.box(MET2, 9.4, GATE_Y - 0.15, NMOS_X + 0.35, GATE_Y + 0.15)
     d.box(MET2, NMOS_X + 0.05, NMOS_Y + 1.15, NMOS_X + 0.35, GATE_Y + 0.15)
     d.via1(NMOS_X + 0.2, NMOS_Y + 1.305)
     d.box(MET2, 9.4, GATE_Y - 0.15, 9.7, RES_Y + 0.16)
@@ -267,11 +288,16 @@ def main():
             d.place(units[segment].name, x0 + column * UNIT_W, y0 + row * UNIT_H)
 
     # trunk columns
-    # The input trunk runs between the two supply trunks, away from the LO trunks.
-    vss_x, in_x, vddv_x = x0 - 2.0, x0 - 3.5, x0 - 5.0
+    # The input trunk runs between the two supply trunks, away from the LO trunks, and the PMOS
+    # gate trunk sits beside its coupling capacitor.
+    vss_x, in_x, vdd_x = x0 - 2.0, x0 - 3.5, x0 - 5.0
     lo_x = {f"lo{k}": x0 - 6.8 - 1.0 * k for k in range(4)}
+    pg_x = lo_x["lo3"] - 1.5
     out_x = {net: x0 + width + 1.0 + 1.0 * i for i, net in enumerate(OUTPUT_Y)}
     real_bottom, real_top = y0 + UNIT_H, y0 + (ROWS - 1) * UNIT_H
+    # The LO and PMOS gate tracks stop just past their last via in the last real column.
+    lo_end = x0 + (COLUMNS - 2) * UNIT_W + SWITCH_X[-1] + 0.35
+    pg_end = x0 + (COLUMNS - 2) * UNIT_W + PG_X + 0.35
 
     # channel tracks past every unit
     # In the dummy rows every track is tied to vss at the trunk, because floating nets slow the
@@ -279,25 +305,26 @@ def main():
     for row in range(ROWS):
         base = y0 + row * UNIT_H
         real = 0 < row < ROWS - 1
-        d.box(MET2, vss_x - 0.6, base + VSS_RAIL[0], x0 + width, base + VSS_RAIL[1])
+        tie = vss_x - 0.6
+        d.box(MET2, tie, base + VSS_RAIL[0], x0 + width, base + VSS_RAIL[1])
         d.via_row(d.via2, vss_x - 0.4, vss_x + 0.4, base + VSS_Y, 0.5)
         for y in SHIELD_Y:
-            d.box(MET2, vss_x - 0.6, base + y - 0.15, x0 + width, base + y + 0.15)
+            d.box(MET2, tie, base + y - 0.15, x0 + width, base + y + 0.15)
             d.via2(vss_x, base + y)
-        tie = vss_x - 0.6
-        left = {net: x - 0.4 for net, x in lo_x.items()} if real else {net: tie for net in lo_x}
         for net, y in LO_Y.items():
-            d.box(MET2, left[net], base + y - 0.15, x0 + width, base + y + 0.15)
+            d.box(MET2, lo_x[net] - 0.4 if real else tie, base + y - LO_HALF, lo_end, base + y + LO_HALF)
             d.via2(lo_x[net] if real else vss_x, base + y)
         for net, y in OUTPUT_Y.items():
             right = out_x[net] + 0.4 if real else x0 + width
             d.box(MET2, x0 if real else tie, base + y - 0.15, right, base + y + 0.15)
             d.via2(out_x[net] if real else vss_x, base + y)
         d.box(MET2, in_x - 0.4 if real else tie, base + IN_Y - 0.2, x0 + width, base + IN_Y + 0.2)
-        d.box(MET2, vddv_x - 0.6 if real else tie, base + VDDV_RAIL[0], x0 + width, base + VDDV_RAIL[1])
         d.via2(in_x if real else vss_x, base + IN_Y)
-        d.via_row(d.via2, (vddv_x if real else vss_x) - 0.4, (vddv_x if real else vss_x) + 0.4,
-                  base + VDDV_Y, 0.5)
+        d.box(MET2, pg_x - 0.4 if real else tie, base + PG_Y - LO_HALF, pg_end, base + PG_Y + LO_HALF)
+        d.via2(pg_x if real else vss_x, base + PG_Y)
+        d.box(MET2, vdd_x - 0.6 if real else tie, base + VDD_RAIL[0], x0 + width, base + VDD_RAIL[1])
+        d.via_row(d.via2, (vdd_x if real else vss_x) - 0.4, (vdd_x if real else vss_x) + 0.4,
+                  base + VDD_Y, 0.5)
 
     for net, x in lo_x.items():
         d.box(MET3, x - 0.25, real_bottom, x + 0.25, real_top)
@@ -306,34 +333,13 @@ def main():
         d.box(MET3, x - 0.25, real_bottom, x + 0.25, real_top)
         d.label(MET3, net, x, real_bottom + 1.0)
 
-    # header under the decoupling capacitor
+    # decoupling capacitor, bottom plates on vss, top plates on vdd
     cd_y = y0 + ROWS * UNIT_H + 2.5
-    header_x, header_y = x0 + 16.0, cd_y + 7.0
-    link = header_x + 14.5
-    for i in range(2):
-        hx = header_x + 29.0 * i
-        d.place("sa_header", hx, header_y)
-        for j in range(36):  # 35 fingers, sources on the even strips
-            d.via1(hx - 13.825 + 0.79 * j, header_y + (2.0 if j % 2 == 0 else -2.0))
-        for y in (header_y + 5.205, header_y - 5.495):
-            d.box(MET1, min(hx - 13.66, link - 0.2), y, max(hx + 13.66, link + 0.2), y + 0.29)
-        d.box(MET2, hx - 0.15, header_y + 1.6, hx + 0.15, header_y + 6.2)
-        d.via1(hx, header_y + 6.1)
-    d.box(MET1, link - 0.2, header_y - 5.495, link + 0.2, header_y + 5.495)
-    right = header_x + 29.0 + 14.0
-    d.box(NWELL, header_x - 14.15, header_y - 5.5, header_x + 29.0 + 14.15, header_y + 6.6)
-    d.tap(header_x - 13.9, header_y + 5.9, right - 0.1, header_y + 6.31, "n")
-    d.box(MET2, header_x - 13.9, header_y + 1.6, right, header_y + 2.4)
-    d.box(MET2, vddv_x - 0.6, header_y - 2.4, right, header_y - 1.6)
-    d.via_row(d.via2, vddv_x - 0.4, vddv_x + 0.4, header_y - 2.0, 0.5)
-    d.label(MET2, "vdd", header_x, header_y + 2.0)
-    d.label(MET1, "vbp", header_x, header_y - 5.35)
-
-    # decoupling capacitor, bottom plates on vss
     _, cd_top = cap_block(d, 3, 2, x0, cd_y)
     d.box(MET3, vss_x - 0.6, cd_y + 10.0, x0 + 0.5, cd_y + 12.0)
-    d.box(MET4, vddv_x - 0.6, cd_top + 1.0, x0 + 1.0, cd_top + 3.0)
-    d.via_row(d.via3, vddv_x - 0.3, vddv_x + 0.3, cd_top + 2.0, 0.6)
+    d.box(MET4, vdd_x - 0.6, cd_top + 1.0, x0 + 1.0, cd_top + 3.0)
+    d.via_row(d.via3, vdd_x - 0.3, vdd_x + 0.3, cd_top + 2.0, 0.6)
+    d.label(MET3, "vdd", vdd_x, real_bottom + 1.0)
 
     # input capacitor, top plates on the LNTA input
     cin_x = lo_x["lo3"] - 6.0 - 4 * 31.86
@@ -343,10 +349,40 @@ def main():
     d.via3(in_x, cin_top + 2.0)
     d.label(MET3, "rf", cin_x + 15.93, cin_y + 15.2)
 
-    # supply and input trunks
+    # PMOS gate coupling capacitor above it, top plates on the LNTA input, bottom plates on pg
+    cpg_y = cin_top + 5.0
+    _, cpg_top = cap_block(d, PG_COUPLING[0], PG_COUPLING[1], cin_x, cpg_y)
+    cpg_right = cin_x + PG_COUPLING[0] * 31.86
+    d.box(MET4, cpg_right - 1.0, cpg_top + 1.0, in_x + 0.3, cpg_top + 3.0)
+    d.via3(in_x, cpg_top + 2.0)
+    d.box(MET3, cpg_right - 1.0, cpg_y, pg_x + 0.3, cpg_y + 2.0)
+
+    # PMOS gate bias, vbp through two resistors with a capacitor to vdd between them
+    bias_y = cpg_top + 6.0
+    filter_right = pg_x - 12.0
+    _, filter_top = cap_block(d, 1, 1, filter_right - 31.86, bias_y)
+    d.box(MET4, filter_right - 1.0, filter_top + 1.0, vdd_x + 0.6, filter_top + 3.0)
+    d.via3(vdd_x, filter_top + 2.0)
+    bias_x = (filter_right + pg_x) / 2
+    for y, net in ((bias_y + 4.0, "pg"), (bias_y + 10.0, "vbp")):
+        d.place("sa_bias", bias_x, y, rotation=90)
+        left, right = d.pads("sa_bias", bias_x, y, rotation=90)
+        d.via1(left.x, left.y)
+        d.box(MET2, filter_right - 1.5, left.y - 0.16, left.x, left.y + 0.16)
+        d.via2(filter_right - 1.2, left.y)
+        d.via1(right.x, right.y)
+        if net == "pg":
+            d.box(MET2, right.x, right.y - 0.16, pg_x, right.y + 0.16)
+            d.via2(pg_x, right.y)
+        else:
+            d.box(MET2, right.x, right.y - 0.16, right.x + 2.0, right.y + 0.16)
+            d.label(MET2, "vbp", right.x + 1.0, right.y)
+
+    # supply, input and PMOS gate trunks
     d.box(MET3, vss_x - 0.6, y0, vss_x + 0.6, cd_y + 12.0)
-    d.box(MET3, vddv_x - 0.6, real_bottom, vddv_x + 0.6, cd_top + 3.0)
-    d.box(MET3, in_x - 0.3, real_bottom, in_x + 0.3, cin_top + 2.3)
+    d.box(MET3, vdd_x - 0.6, real_bottom, vdd_x + 0.6, filter_top + 3.0)
+    d.box(MET3, in_x - 0.3, real_bottom, in_x + 0.3, cpg_top + 2.3)
+    d.box(MET3, pg_x - 0.3, real_bottom, pg_x + 0.3, bias_y + 4.3)
     d.label(MET3, "vss", vss_x, y0 + 1.0)
 
     GDS.parent.mkdir(parents=True, exist_ok=True)

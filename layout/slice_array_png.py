@@ -1,10 +1,15 @@
 """Generator of doc/slice_array_layout.png, drawn from build/gds/slice_array.gds."""
 
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from png_source import source_digest, stamp  # noqa: E402
+
 GDS = ROOT / "build" / "gds" / "slice_array.gds"
 PNG = ROOT / "doc" / "slice_array_layout.png"
 
@@ -30,3 +35,6 @@ for layer, datatype, colour in SHOWN:
 view.zoom_fit()
 PNG.parent.mkdir(parents=True, exist_ok=True)
 view.save_image(str(PNG), 1200, 700)
+
+# the layout script's hash, which tests/test_generated.py compares with the script as it is now
+stamp(PNG, source_digest(ROOT / "layout" / "slice_array.py"))

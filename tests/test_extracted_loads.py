@@ -22,14 +22,15 @@ def unit(name, size):
 def netlist(extra=()):
     lines = ["* extracted", ".subckt slice_array rf lo0 vss",
              "X0 vss vss sky130_fd_pr__cap_mim_m3_1 l=22 w=22",
-             "XIN in rf sky130_fd_pr__cap_mim_m3_1 l=30 w=30"]
+             "XIN in rf sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+             "XPG in pg sky130_fd_pr__cap_mim_m3_1 l=30 w=30"]
     for size, names in SEGMENTS.items():
         for name in names:
             lines += unit(name, size)
             lines.append(f"C{name}1 {name}_out vss {1.0 if size != 8 else 3.0}f")
             lines.append(f"C{name}2 {name}_mix {name}_out 0.5f")
     lines += [f"CA{index} {net} 0 1f" for index, net in enumerate(ARRAY_NETS)]
-    lines += ["CB in rf 40f", "CC in lo0 3f", "CD rf VSS 0.2p", *extra, ".ends"]
+    lines += ["CB in rf 40f", "CE pg in 25f", "CC in lo0 3f", "CD rf VSS 0.2p", *extra, ".ends"]
     return "\n".join(lines) + "\n"
 
 
@@ -61,11 +62,12 @@ def test_table_gives_segment_means():
     assert rows["s8.out"] == pytest.approx(4.0)
     assert rows["s2.across"] == pytest.approx(0.5)
     assert rows["in~rf"] == pytest.approx(40.0)
+    assert rows["in~pg"] == pytest.approx(25.0)
     assert rows["s4_b3"] == pytest.approx(1.0)
 
 
 def test_missing_net_fails():
-    text = netlist().replace("CA7 lo3 0 1f\n", "")
+    text = netlist().replace("CA8 lo3 0 1f\n", "")
     with pytest.raises(ExtractionError, match="lo3"):
         path2_table(text)
 

@@ -76,3 +76,23 @@ def test_garbled_loads_fail(tmp_path, text):
 def test_missing_loads_file_fails(tmp_path):
     with pytest.raises(LoadsError, match="cannot read"):
         read_loads(tmp_path / "absent")
+
+
+def test_layout_picture_is_current():
+    from png_source import read_stamp, source_digest
+    assert read_stamp(ROOT / "doc" / "slice_array_layout.png") == source_digest(
+        ROOT / "layout" / "slice_array.py"), "run make layout-png"
+
+
+def test_picture_stamp_round_trip_and_garbled_files(tmp_path):
+    from png_source import StampError, read_stamp, stamp
+    picture = tmp_path / "p.png"
+    picture.write_bytes((ROOT / "doc" / "slice_array_layout.png").read_bytes())
+    stamp(picture, "a.py sha256 1")
+    stamp(picture, "b.py sha256 2")
+    assert read_stamp(picture) == "b.py sha256 2"
+    data = picture.read_bytes()
+    for bad in (data[:-20], b"GIF89a" + data[6:], data[:40] + bytes([data[40] ^ 1]) + data[41:]):
+        picture.write_bytes(bad)
+        with pytest.raises(StampError):
+            read_stamp(picture)

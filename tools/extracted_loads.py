@@ -9,8 +9,10 @@ GROUNDS = {"0", "vss", "gnd"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECASE)
 SEGMENT_OUTPUT = re.compile(r"^s(\d+)_b\d$")
-ARRAY_NETS = ("rf", "in", "vddv", "vbp", "lo0", "lo1", "lo2", "lo3") + tuple(
+ARRAY_NETS = ("rf", "in", "pg", "pgb", "vbp", "lo0", "lo1", "lo2", "lo3") + tuple(
     f"s{size}_b{index}" for size in (1, 2, 4, 8) for index in range(4))
+# array MIMs whose plate coupling the extraction adds, input side first
+PLATE_PAIRS = (("in", "rf"), ("in", "pg"))
 
 
 class ExtractionError(Exception):
@@ -91,7 +93,7 @@ def loads(netlist):
 
 
 def path2_table(netlist):
-    """Rows (key, fF): array nets, the input capacitor's added plate coupling, and per segment
+    """Rows (key, fF): array nets, the input and PMOS gate capacitors' added plate coupling, and per segment
     the mean output, mixer and added coupling loads of its units."""
     ground, across, units = loads(netlist)
     rows = []
@@ -99,7 +101,8 @@ def path2_table(netlist):
         if net not in ground:
             raise ExtractionError(f"the extraction has no net {net}")
         rows.append((net, ground[net]))
-    rows.append(("in~rf", across.get(frozenset(("in", "rf")), 0.0)))
+    for pair in PLATE_PAIRS:
+        rows.append(("~".join(pair), across.get(frozenset(pair), 0.0)))
     for size in (1, 2, 4, 8):
         members = [(out, mix) for segment, out, mix in units if segment == size]
         if len(members) != size:
