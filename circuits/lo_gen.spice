@@ -7,64 +7,81 @@
 * the gating one inverter late and their edges stay aligned over the corners.
 
 * I true path
-XMi_first_n i_inverted clk_i vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ rising true edge level with the pass gate
-XMi_first_p i_inverted clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ falling true edge level with the pass gate
-XMi_true_n i_true i_inverted vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two NAND inputs at a fanout of 4
-XMi_true_p i_true i_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for equal edges
+XMi_first_n i_inverted clk_i vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ rising true edge level with the pass gate
+XMi_first_p i_inverted clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ falling true edge level with the pass gate
+XMi_true_n i_true i_inverted vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ four NAND inputs at a fanout of 3
+XMi_true_p i_true i_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ twice the NMOS for equal edges
 
 * I complement path
-XMi_pass_n clk_i vdd i_passed vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sets the falling complement edge
-XMi_pass_p clk_i vss i_passed vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ sets the rising complement edge
-XMi_complement_n i_complement i_passed vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the true stage
-XMi_complement_p i_complement i_passed vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of the true stage
+XMi_pass_n clk_i vdd i_passed vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ sets the falling complement edge
+XMi_pass_p clk_i vss i_passed vdd sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ sets the rising complement edge
+XMi_complement_n i_complement i_passed vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ copy of the true stage
+XMi_complement_p i_complement i_passed vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ copy of the true stage
 
 * Q true path
-XMq_first_n q_inverted clk_q vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ as the I path
-XMq_first_p q_inverted clk_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the I path
-XMq_true_n q_true q_inverted vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the I path
-XMq_true_p q_true q_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the I path
+XMq_first_n q_inverted clk_q vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ as the I path
+XMq_first_p q_inverted clk_q vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as the I path
+XMq_true_n q_true q_inverted vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as the I path
+XMq_true_p q_true q_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ as the I path
 
 * Q complement path
-XMq_pass_n clk_q vdd q_passed vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as the I path
-XMq_pass_p clk_q vss q_passed vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ as the I path
-XMq_complement_n q_complement q_passed vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the I path
-XMq_complement_p q_complement q_passed vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the I path
+XMq_pass_n clk_q vdd q_passed vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ as the I path
+XMq_pass_p clk_q vss q_passed vdd sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ as the I path
+XMq_complement_n q_complement q_passed vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as the I path
+XMq_complement_p q_complement q_passed vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ as the I path
 
-* Gating and drivers. The non-overlap comes from skew: a phase rises through
-* the slow NAND stack and the driver PMOS, and falls through the fast NAND
-* PMOS and the driver NMOS, so it falls about 10 ps before the next one rises
-* at tt. The input that starts a phase sits next to the NAND output.
+* Gating and drivers. Each phase has two NANDs of the same inputs, one for
+* each driver gate. The pull-up NAND falls through a weak stack, so the driver
+* PMOS turns on late and off early, while the pull-down NAND turns the driver
+* NMOS on early. A phase thus falls before the next one rises, and the driver
+* draws little crowbar current. The input that starts a phase sits next to the
+* NAND output.
 
 * lo0 = i & !q
-XMg0_top nand0 i_true stack0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stack sets the late rise
-XMg0_bottom stack0 q_complement vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stack sets the late rise
-XMg0_left nand0 i_true vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ strong pull-up for the early fall
-XMg0_right nand0 q_complement vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ strong pull-up for the early fall
-XMd0_n lo0 nand0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the first cut, for the extracted LO lines (0.43 pF with both arrays) at ss_cold
-XMd0_p lo0 nand0 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ twice the first cut, as the NMOS
+XMg0_top up0 i_true stack0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak stack sets the late rise
+XMg0_bottom stack0 q_complement vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak stack sets the late rise
+XMg0_left up0 i_true vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns the driver PMOS off early
+XMg0_right up0 q_complement vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns the driver PMOS off early
+XMh0_top down0 i_true down_stack0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases the driver NMOS before the PMOS turns on
+XMh0_bottom down_stack0 q_complement vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases the driver NMOS before the PMOS turns on
+XMh0_left down0 i_true vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ early fall
+XMh0_right down0 q_complement vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ early fall
+XMd0_n lo0 down0 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ falls within 70 ps into 0.45 pF at ss_cold
+XMd0_p lo0 up0 vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ rail at ss_cold into 280 fF of line and 30 switch gates
 
 * lo1 = i & q
-XMg1_top nand1 q_true stack1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as lo0
-XMg1_bottom stack1 i_true vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as lo0
-XMg1_left nand1 q_true vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as lo0
-XMg1_right nand1 i_true vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as lo0
-XMd1_n lo1 nand1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as lo0
-XMd1_p lo1 nand1 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ as lo0
+XMg1_top up1 q_true stack1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as lo0
+XMg1_bottom stack1 i_true vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as lo0
+XMg1_left up1 q_true vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as lo0
+XMg1_right up1 i_true vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as lo0
+XMh1_top down1 q_true down_stack1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh1_bottom down_stack1 i_true vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh1_left down1 q_true vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh1_right down1 i_true vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMd1_n lo1 down1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ as lo0
+XMd1_p lo1 up1 vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ as lo0
 
 * lo2 = !i & q
-XMg2_top nand2 i_complement stack2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as lo0
-XMg2_bottom stack2 q_true vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as lo0
-XMg2_left nand2 i_complement vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as lo0
-XMg2_right nand2 q_true vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as lo0
-XMd2_n lo2 nand2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as lo0
-XMd2_p lo2 nand2 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ as lo0
+XMg2_top up2 i_complement stack2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as lo0
+XMg2_bottom stack2 q_true vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as lo0
+XMg2_left up2 i_complement vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as lo0
+XMg2_right up2 q_true vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as lo0
+XMh2_top down2 i_complement down_stack2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh2_bottom down_stack2 q_true vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh2_left down2 i_complement vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh2_right down2 q_true vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMd2_n lo2 down2 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ as lo0
+XMd2_p lo2 up2 vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ as lo0
 
 * lo3 = !i & !q
-XMg3_top nand3 q_complement stack3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as lo0
-XMg3_bottom stack3 i_complement vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as lo0
-XMg3_left nand3 q_complement vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as lo0
-XMg3_right nand3 i_complement vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as lo0
-XMd3_n lo3 nand3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as lo0
-XMd3_p lo3 nand3 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ as lo0
-
+XMg3_top up3 q_complement stack3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as lo0
+XMg3_bottom stack3 i_complement vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as lo0
+XMg3_left up3 q_complement vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as lo0
+XMg3_right up3 i_complement vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as lo0
+XMh3_top down3 q_complement down_stack3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh3_bottom down_stack3 i_complement vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh3_left down3 q_complement vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMh3_right down3 i_complement vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as lo0
+XMd3_n lo3 down3 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ as lo0
+XMd3_p lo3 up3 vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ as lo0
 .ends
