@@ -1,7 +1,7 @@
 LO phase generator widths, gaps and supply current
 .param tlo = {1/915e6}
 .param tedge = 50p
-.param line = 280f
+.param line = 315f
 
 vsup vdd 0 {vdd}
 vneg vss 0 0
@@ -32,7 +32,8 @@ xsw0 sum lo0 sum 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=30 ad=0.87 as=0.87 p
 xsw1 sum lo1 sum 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=30 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsw2 sum lo2 sum 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=30 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsw3 sum lo3 sum 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=30 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* both arrays' LO tracks and the wiring estimate of baoweave_rx
+* both arrays' LO tracks, 127 fF each in the extraction of the redrawn array, and the 60 fF
+* wiring estimate of baoweave_rx
 cw0 lo0 0 {line}
 cw1 lo1 0 {line}
 cw2 lo2 0 {line}
