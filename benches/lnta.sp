@@ -25,11 +25,29 @@ VIDLE idle 0 0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rf) v(src) v(xa.in) i(vdda) i(vb1) i(vb2) i(vb4) i(vb8)
+save v(rf) v(src) v(xa.in) i(vdda) i(vdd) i(vb1) i(vb2) i(vb4) i(vb8)
 tran 5p 60n
 meas tran idd_a avg i(vdda) from=20n to=60n
 let idd_ma = -idd_a*1000
 print idd_ma
 wrdata lnta.dat v(rf) v(src) v(xa.in) i(vb1) i(vb2) i(vb4) i(vb8)
+
+* array current at both ends of the low supply step, same corner and temperature
+* The bias generator and the held LO phase move with the array, as on the chip.
+alter vdd dc = 1.8
+alter vdda dc = 1.8
+alter vlo0 dc = 1.8
+tran 5p 40n
+meas tran idd_1v80_a avg i(vdda) from=20n to=40n
+set idd_1v80 = $&idd_1v80_a
+alter vdd dc = 1.62
+alter vdda dc = 1.62
+alter vlo0 dc = 1.62
+tran 5p 40n
+meas tran idd_1v62_a avg i(vdda) from=20n to=40n
+let idd_1v80_ma = -$idd_1v80*1000
+let idd_1v62_ma = -idd_1v62_a*1000
+let current_low_supply_pct = 100*idd_1v62_a/$idd_1v80
+print idd_1v80_ma idd_1v62_ma current_low_supply_pct
 .endc
 .end

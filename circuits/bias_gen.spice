@@ -1,4 +1,4 @@
-* Constant-gm bias for the PMOS headers
+* Constant-gm bias for the LNTA PMOS and the TIA and park headers
 
 .subckt bias_gen vbp_lnta vbp_tia vbp_park vdd vss
 
@@ -40,15 +40,15 @@ XMS3 vp st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * only at RF, and the park line's reaches none.
 XRL vn gate_lnta vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGL gate_lnta vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* two and a half times MN1, 4.4 mA a path at tt, for the match at ff_hot with the ESD diodes in place
-XMNL lnta_diode gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* one header unit as the diode, so the line copies the header exactly
-XMPL lnta_diode lnta_diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 2.6 kohm and 9 pF after the 2.6 kohm diode
+* 2.1 times MN1, about 60 uA at tt into a quarter of a unit, 4.25 mA a path
+XMNL lnta_diode gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=21 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* replica of a quarter of the unit PMOS, same type, L and model bin
+XMPL lnta_diode lnta_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* 2.6 kohm and 9 pF after the diode
 XRLF lnta_diode vbp_lnta vss sky130_fd_pr__res_high_po w=1.41 l=10
 XCLF vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
-* start-up pull-down, a tenth of a header unit against 2 uA
-XMLS lnta_sense vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up pull-down, a tenth of the replica against 2 uA
+XMLS lnta_sense vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.22 as=0.22 pd=2.08 ps=2.08
 XMLL lnta_sense vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLIP lnta_kick lnta_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLIN lnta_kick lnta_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
