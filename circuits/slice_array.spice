@@ -30,15 +30,17 @@ XS3 mix lo3 b3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 XCIN in rf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 
 * PMOS gate coupling
-* 15 pF from 8 kit units against about 1.3 pF of PMOS gates, so pg carries about 90 % of in
-* The bottom plate faces in, so the plate's substrate capacitance sits with the input's.
-XCG pg in sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+* 15 pF from 8 kit units against about 1.3 pF of PMOS gates, so pg carries about 94 % of in
+* The bottom plate (met3) faces pg, where its 0.1 pF to substrate costs under 1 % of the PMOS
+* drive, and leaves the input node and its match alone.
+XCG in pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 
 * PMOS gate bias
 * Two RC sections from vbp, with pgb held to vdd between them, keep this path's RF on pg out of
 * the shared bias line and the other path's gates. The time constants stay short for start-up.
 XRB1 vbp pgb vss sky130_fd_pr__res_high_po w=0.35 l=1
-XCB pgb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* bottom plate on pgb, top plate on vdd
+XCB vdd pgb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRB2 pgb pg vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 
 * supply decoupling
