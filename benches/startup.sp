@@ -10,8 +10,8 @@ Baoweave start-up, supply ramp from zero in 200 ns with the clocks held low
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vbp_lnta) v(xdut.vbp_tia) v(xdut.xa1.vddv) v(xdut.xa2.vddv) v(xdut.xa1.in) v(xdut.ip) v(xdut.park) v(out_ip) v(out_qn)
+save v(xdut.vbp_lnta) v(xdut.vbp_tia) v(xdut.xa1.pg) v(xdut.xa2.pg) v(xdut.xa1.in) v(xdut.ip) v(xdut.park) v(out_ip) v(out_qn)
 tran 1n 2.2u uic
-wrdata startup.dat v(xdut.vbp_lnta) v(xdut.vbp_tia) v(xdut.xa1.vddv) v(xdut.xa2.vddv) v(xdut.xa1.in) v(xdut.ip) v(xdut.park) v(out_ip) v(out_qn)
+wrdata startup.dat v(xdut.vbp_lnta) v(xdut.vbp_tia) v(xdut.xa1.pg) v(xdut.xa2.pg) v(xdut.xa1.in) v(xdut.ip) v(xdut.park) v(out_ip) v(out_qn)
 .endc
 .end

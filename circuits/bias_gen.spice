@@ -34,19 +34,38 @@ XMS3 vp st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * vn, and then sits with 0 V on its gate.
 
 * lnta line
-* 21 kohm into the sink gate against drain feedthrough
+* A replica inverter of a quarter unit, with the unit's own ground-referenced drain, is servoed to
+* the reference current by a small amplifier, so the line copies the unit PMOS at the unit's drain
+* voltage. A diode-connected replica would hold its drain at its gate voltage, and the unit's
+* extra 0.18 V of drain voltage at 1.8 V against 1.62 V would then show up as 8 % more current.
+* 21 kohm into the tail gate against drain feedthrough
 * The LNTA and park lines keep 0.2 pF here. Each picofarad on vn slows the core's last approach,
 * which set the start-up time at ff_hot with 1.62 V. The LNTA line's noise reaches the outputs
 * only at RF, and the park line's reaches none.
 XRL vn gate_lnta vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGL gate_lnta vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 2.1 times MN1, about 60 uA at tt into a quarter of a unit, 4.25 mA a path
-XMNL lnta_diode gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=21 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* replica of a quarter of the unit PMOS, same type, L and model bin
-XMPL lnta_diode lnta_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* 2.6 kohm and 9 pF after the diode
-XRLF lnta_diode vbp_lnta vss sky130_fd_pr__res_high_po w=1.41 l=10
-XCLF vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+* reference, 2.6 times MN1, 71 uA at tt into a quarter of the unit NMOS, 4.25 mA a path
+* It is sunk from the filtered vn and turned by a long PMOS mirror, which keeps vp unloaded.
+XMNS lnta_turn gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=26 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPD lnta_turn lnta_turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPI lnta_ref lnta_turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNR lnta_ref lnta_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica inverter, a quarter of the unit's PMOS and NMOS, its NMOS self-biased like the unit's
+XMPL lnta_replica vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMND lnta_replica lnta_replica vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* amplifier, LVT pair in weak inversion for tail room at 1.62 V and -20 C
+XMA1 lnta_mirror lnta_replica lnta_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA2 vbp_lnta lnta_ref lnta_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror load, LVT so that its diode sits near the output's level, for a small systematic offset
+XMA3 lnta_mirror lnta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMA4 vbp_lnta lnta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, about 100 uA at tt, straight from vn
+* The line carries about 50 pF with both arrays' gate capacitors, which is the loop's dominant
+* pole, and the tail current sets how fast it slews at power-up. Fed from vn itself, the tail is
+* on as soon as the core is, and its short L keeps the load on vn to 0.15 pF.
+XMNL lnta_tail vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1.8 pF of the line's own, so that it holds still without the arrays
+XCLF vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * start-up pull-down, a tenth of the replica against 2 uA
 XMLS lnta_sense vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.22 as=0.22 pd=2.08 ps=2.08
 XMLL lnta_sense vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

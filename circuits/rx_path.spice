@@ -28,25 +28,25 @@ CW83 s8_b3 vss 50f
 * hold capacitance, in proportion to the segment's units
 * Each unit's mixer holds its baseband charge on its segment's line between LO phases, so the line
 * must carry the same capacitance for every unit it serves. The drawn array's lines carry
-* 152, 164, 177 and 200 fF (extraction of commit 0b23c74) plus the wiring above, which is 167 fF a
-* unit on segment 1 and only 31 fF a unit on segment 8; without these MIMs the 8-unit segment read
-* 12.8 % low in slice walk at ss_cold (signoff sim on c516b34, path 1 extracted). They bring every
-* line to 167 fF a unit. Bottom plates to vss. C = 2.0 fF/um2 and 0.15 fF/um of edge at tt.
+* 155, 163, 175 and 193 fF on average (extraction of commit 4e8fa39) plus the wiring above, which
+* is 170 fF a unit on segment 1 and only 30 fF a unit on segment 8; without these MIMs the 8-unit
+* segment read 12.8 % low in slice walk at ss_cold (signoff sim on c516b34, path 1 extracted). They
+* bring every line to 170 fF a unit. Bottom plates to vss. C = 2.0 fF/um2 and 0.15 fF/um of edge at tt.
 * tests/test_hold_caps.py holds them to path 2's loads table, so a redrawn array fails it until
 * they are resized.
-* segment 2, 150 fF a line
-XCB20 s2_b0 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB21 s2_b1 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB22 s2_b2 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB23 s2_b3 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* segment 4, 460 fF a line
-XCB40 s4_b0 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB41 s4_b1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB42 s4_b2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB43 s4_b3 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* segment 8, 1085 fF a line
-XCB80 s8_b0 vss sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15
-XCB81 s8_b1 vss sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15
-XCB82 s8_b2 vss sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15
-XCB83 s8_b3 vss sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15
+* segment 2, 158 fF a line
+XCB20 s2_b0 vss sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+XCB21 s2_b1 vss sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+XCB22 s2_b2 vss sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+XCB23 s2_b3 vss sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+* segment 4, 477 fF a line
+XCB40 s4_b0 vss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+XCB41 s4_b1 vss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+XCB42 s4_b2 vss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+XCB43 s4_b3 vss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+* segment 8, 1120 fF a line
+XCB80 s8_b0 vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCB81 s8_b1 vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCB82 s8_b2 vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCB83 s8_b3 vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 .ends rx_path
