@@ -20,7 +20,8 @@ ARRAYS = ("xa1", "xa2")
 # blocks whose noise enters ahead of the mixer
 RF_BLOCKS = ARRAYS + ("xesd1", "xesd2", "xlo")
 # bias_gen devices that only feed the LNTA headers; the core feeds every line and counts on both sides
-LNTA_LINE = ("xrl", "xcgl", "xmnl", "xmpl", "xrlf", "xclf", "xmls", "xmll", "xmlip", "xmlin", "xmlk")
+LNTA_LINE = ("xrl", "xcgl", "xmns", "xmpd", "xmpi", "xmnr", "xmpl", "xmnd", "xma1", "xma2", "xma3",
+             "xma4", "xmnl", "xclf", "xmls", "xmll", "xmlip", "xmlin", "xmlk")
 BASEBAND_LINES = ("xrt", "xcgt", "xmnt", "xmpt", "xrtf", "xctf", "xmts", "xmtl", "xmtip", "xmtin",
                   "xmtk", "xrp", "xcgp", "xmnp", "xmpp", "xcpk")
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")

@@ -224,7 +224,7 @@ def test_lnta_line_names_are_devices_of_that_line():
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line[:1] == "x"}
     assert set(noise.LNTA_LINE) <= set(lines)
     assert all(not name.startswith(("xrt", "xmt", "xct", "xmn1")) for name in noise.LNTA_LINE)
-    assert "vbp_lnta" in lines["xrlf"] and "vbp_lnta" in lines["xmlk"]
+    assert "vbp_lnta" in lines["xma4"] and "vbp_lnta" in lines["xmlk"]
 
 
 def test_every_bias_device_has_a_side():
