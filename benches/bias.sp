@@ -9,26 +9,28 @@ Vripple vdd vdd_dc sin(0 {ripple} 10meg 2.3u)
 Vib vdd vdd_bias 0
 Xbias vbp_lnta vbp_tia vbp_park vdd_bias 0 bias_gen
 
-* header units into drains held 0.5 V below the supply
+* TIA and park header units into drains held 0.5 V below the supply, and an LNTA unit PMOS into
+* the unit's output level
 Vhold vdd drain 0.5
+Vout lnta_out 0 0.6
 Vsl vdd src_lnta 0
-XHL drain vbp_lnta src_lnta vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHL lnta_out vbp_lnta src_lnta vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Vst vdd src_tia 0
 XHT drain vbp_tia src_tia vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vsp vdd src_park 0
 XHP drain vbp_park src_park vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* header unit with its drain ramped toward the supply from 1.7 us to 2.2 us
-Vramp vdd drain_ramp pwl(0 0.6 1.7u 0.6 2.2u 0.05)
+* LNTA unit PMOS with its drain ramped toward the supply from 1.7 us to 2.2 us
+Vramp vdd drain_ramp pwl(0 1.2 1.7u 1.2 2.2u 0.05)
 Vsr vdd src_ramp 0
-XHR drain_ramp vbp_lnta src_ramp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHR drain_ramp vbp_lnta src_ramp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * second copy for a 10 mV supply step at 1.5 us
 Vdd2 vdd2 0 pwl(0 0 100n {vsup} 1.5u {vsup} 1.501u {vsup+ripple})
 Xstep lnta2 tia2 park2 vdd2 0 bias_gen
-Vhold2 vdd2 drain2 0.5
+Vout2 lnta_out2 0 0.6
 Vs2 vdd2 src2 0
-XH2 drain2 lnta2 src2 vdd2 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH2 lnta_out2 lnta2 src2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 .control
 set num_threads=1
@@ -46,7 +48,7 @@ let i_park_ua = i_park*1e6
 let idd_ua = i_bias*1e6
 print i_lnta_ua i_tia_ua i_park_ua idd_ua
 
-* drain headroom of the header unit
+* drain headroom of the LNTA unit PMOS
 let vsd = v(vdd)-v(drain_ramp)
 meas tran i_ref find i(Vsr) when vsd=0.5
 meas tran i_350 find i(Vsr) when vsd=0.35

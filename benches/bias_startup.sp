@@ -4,11 +4,13 @@ bias_gen start-up from a supply ramp
 Vdd vdd 0 pwl(0 0 1u {vsup})
 Xbias vbp_lnta vbp_tia vbp_park vdd 0 bias_gen
 
-* header loads, tia with the walk headers on
+* loads: the 30 LNTA unit PMOS of both arrays at the unit's output level, and the TIA headers with
+* the walk headers on
 Vhold vdd drain 0.5
+Vout lnta_out 0 0.6
 Vsl vdd src_lnta 0
-XHL drain vbp_lnta src_lnta vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XHLR drain vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=139 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHL lnta_out vbp_lnta src_lnta vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XHLR lnta_out vbp_lnta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 m=29 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XHT drain vbp_tia vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=240 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHP drain vbp_park vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -79,12 +79,14 @@ XCGT gate_tia vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * four times MN1 into two header units, which halves the line's noise at the headers
 XMNT tia_diode gate_tia vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPT tia_diode tia_diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 1.3 kohm and 38 pF after the 1.3 kohm diode, a low resistor for its own noise
-XRTF tia_diode vbp_tia vss sky130_fd_pr__res_high_po w=1.41 l=5
+* 2.6 kohm and 38 pF after the 1.3 kohm diode, about 8 dB more at 10 MHz than half that resistor,
+* which held the noise estimate at ss_cold to 8.7 dB
+XRTF tia_diode vbp_tia vss sky130_fd_pr__res_high_po w=1.41 l=10
 XCTF vbp_tia vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=21
-* start-up pull-down, a fifth of a header unit against 4 uA
+* start-up pull-down, a fifth of a header unit against 85 % of its final current
+* Released that late, it leaves the slower filter a short final approach at power-up.
 XMTS tia_sense vbp_tia vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTL tia_sense vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTL tia_sense vn vss vss sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XMTIP tia_kick tia_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIN tia_kick tia_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTK vbp_tia tia_kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -38,12 +38,13 @@ XCG in pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 * PMOS gate bias
 * Two RC sections from vbp, with pgb held to vdd between them, keep this path's RF on pg out of
 * the shared bias line and the other path's gates.
-* About 0.5 kohm each, because pg carries some 25 pF with the input's Miller swing and must follow
-* the line within the start-up time.
+* pg carries some 25 pF with the input's Miller swing and must follow the line within the
+* start-up time, so the resistors are small. The one on pg is a shunt at the input through the
+* gate capacitor, and at 2 kohm it costs about 0.1 dB of noise figure, at 0.5 kohm about 0.4 dB.
 XRB1 vbp pgb vss sky130_fd_pr__res_high_po w=1.41 l=1
 * bottom plate on pgb, top plate on vdd
 XCB vdd pgb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRB2 pgb pg vss sky130_fd_pr__res_high_po w=1.41 l=1
+XRB2 pgb pg vss sky130_fd_pr__res_high_po w=0.35 l=1
 
 * supply decoupling
 * 11 pF from 6 kit units, returns the PMOS RF current

@@ -27,7 +27,8 @@ DEVICES = {
     "sa_feedback": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 11.8 guard 0",
     "sa_couple": "sky130_fd_pr__cap_mim_m3_1 w 22 l 22",
     "sa_cap30": "sky130_fd_pr__cap_mim_m3_1 w 30 l 30",
-    "sa_bias": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 1 guard 0",
+    "sa_bias_line": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 1 guard 0",
+    "sa_bias_gate": "sky130_fd_pr__res_high_po_0p35 w 0.35 l 1 guard 0",
 }
 
 # unit slice pitch and channel tracks, unit coordinates in um
@@ -364,9 +365,9 @@ def main():
     d.box(MET4, filter_right - 1.0, filter_top + 1.0, vdd_x + 0.6, filter_top + 3.0)
     d.via3(vdd_x, filter_top + 2.0)
     bias_x = (filter_right + pg_x) / 2
-    for y, net in ((bias_y + 4.0, "pg"), (bias_y + 10.0, "vbp")):
-        d.place("sa_bias", bias_x, y, rotation=90)
-        left, right = d.pads("sa_bias", bias_x, y, rotation=90)
+    for cell, y, net in (("sa_bias_gate", bias_y + 4.0, "pg"), ("sa_bias_line", bias_y + 10.0, "vbp")):
+        d.place(cell, bias_x, y, rotation=90)
+        left, right = d.pads(cell, bias_x, y, rotation=90)
         d.via1(left.x, left.y)
         d.box(MET2, filter_right - 1.5, left.y - 0.16, left.x, left.y + 0.16)
         d.via2(filter_right - 1.2, left.y)
