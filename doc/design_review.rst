@@ -243,6 +243,83 @@ the model, its weight fit and the sequencer.
        segment, 13 code sets a path, the two paths sharing runs on tones at 10 and 20 MHz.
      - ``benches/weight_fit.sp`` and ``make weight-fit``.
 
+Review of the first release candidate
+------------------------------------
+
+The circuits that first met every locked row with path 1 drawn were read again: netlists, benches,
+operating points at the worst corners and a trial as a new user would make it. The rows below are
+the faults on power and headroom, which the work since has addressed. Figures of the fix come from
+the runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - The LNTA header left saturation at 1.62 V, with 96 mV across it at ss and -20 °C, so the
+       array drew 54 % of its programmed current there and 63 % at ss and 85 °C. That starvation
+       set the noise margin, and no row held it.
+     - serious
+     - The header is gone. Each unit PMOS is a current source with its gate on ``pg``, coupled to
+       the input by 15 pF and biased from a line that a replica inverter and an amplifier hold to
+       the reference current at the unit's own drain voltage.
+     - ``lnta_current_low_supply`` (``lnta``, array current at 1.62 V against 1.8 V, at least
+       90 %) at every corner and both temperature ends.
+   * - 26
+     - Power at tt was 46.5 mW at 1.98 V, and the LO took 6.6 mA of 21.75 mA at 1.8 V to drive
+       0.43 pF lines. The locked row judges tt at 1.8 V only, which it met by 0.7 mW.
+     - serious
+     - 3 µm mixer switches, LO tracks of minimum width without shields of their own and stopped at
+       the last real column (127 fF a line in place of 187 fF), and a smaller LO generator. The
+       project row ``power_margin`` holds 37 mW at tt, and ``make power-table`` records power at
+       every corner and both supply ends for the datasheet.
+     - ``power_margin`` and ``power`` on ``gain``; ``lo_phases`` prints the LO current;
+       ``doc/records/power.txt``.
+   * - 27
+     - The noise estimate had 0.09 dB of margin, inside the method's own spread: at ss and 85 °C
+       one TIA input device counted 1.0 of noise factor and its twin 0.05, because the frozen phase
+       turns the header's common-mode noise differential.
+     - medium
+     - The LNTA keeps its current at 1.62 V, the TIA line's filter resistor is doubled, and the
+       ``pg`` resistor is sized for noise as well as start-up. A symmetric cross-check,
+       ``nf_symmetric_db``, is printed beside the estimate and gates nothing.
+     - ``noise`` at every corner and both temperature ends; the crossed-corner sweep.
+   * - 28
+     - ``lo_nonoverlap`` measured the gap at vdd/2. At ff_hot and 1.98 V a 16.7 ps gap there was
+       0.2 ps where the switches start to conduct.
+     - minor
+     - The bench finds the switch turn-on level at each corner from transistors (the summing-node
+       level of a ``park_bias`` copy plus a diode-connected switch at 0.1 µA a square) and measures
+       widths and gaps there.
+     - ``lo_nonoverlap`` and ``lo_nonoverlap_supply``; ``tests/test_lo_phases.py``.
+   * - 29
+     - The LO could not reach 4 mA with the array as drawn: 0.43 pF of line and 0.16 pF of 3 µm
+       switch gate a phase take 3.9 mA for the loads alone.
+     - serious
+     - The LO tracks were redrawn, and the LO generator was resized for the extracted 315 fF a
+       line. Its budget is 4.5 mA.
+     - ``lo_phases`` (``idd_ma``) into the extracted load.
+   * - 30
+     - The power target did not close at 1.98 V: 20.5 mA at 1.98 V is 40.6 mW even with every
+       current held.
+     - serious
+     - The locked row stays at tt and 1.8 V with 3 mW of margin. Power at 1.98 V is printed in the
+       datasheet and kept as a goal.
+     - ``make power-table``.
+   * - 31
+     - The noise bench had never run at the crossed corners, where fs at 1.62 V and 85 °C read
+       8.99 dB against 9 dB. At fs, 1.62 V and -20 °C the noise deck hung, because its second
+       analysis met the sequencer's Icarus run a second time.
+     - serious
+     - Each analysis of the noise deck runs in its own ngspice process, and the crossed-corner
+       sweep runs the noise bench at every crossing.
+     - ``noise``; ``make crossed-corners`` (``doc/records/crossed_corners.txt``).
+
 Sequences of the slice-walk sequencer
 -------------------------------------
 
