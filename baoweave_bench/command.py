@@ -36,30 +36,50 @@ def resolved_receiver(text, root, folder):
     return ROOT_FILE.sub(link, text)
 
 
-def command_deck(template, header, netlist, folder, replace=None):
+def replaced_lines(text, replace, name):
+    """text with each line named in replace, which must be there exactly once, put in its place.
+
+    Lines compare without their leading blanks, and the new lines take the old line's indent.
+    """
+    lines = text.split("\n")
+    for old, new in (replace or {}).items():
+        found = [index for index, line in enumerate(lines) if line.strip() == old.strip()]
+        if len(found) != 1:
+            raise MeasureError(f"{name} has no single line {old!r}")
+        line = lines[found[0]]
+        indent = line[:len(line) - len(line.lstrip())]
+        lines[found[0]] = "\n".join(indent + part for part in new.split("\n"))
+    return "\n".join(lines)
+
+
+def command_deck(template, header, netlist, folder, replace=None, receiver=None):
     """A bench deck with the signoff header and netlist and its own includes made absolute.
 
     The receiver is written into the folder with its d_cosim files resolved. replace maps a line
-    of the deck, which must be there exactly once, to the line that takes its place.
+    of the deck to the lines that take its place, and receiver does the same for the run's copy
+    of the receiver netlist; each line must be there exactly once.
     """
     title, body = Path(template).read_text().split("\n", 1)
-    for old, new in (replace or {}).items():
-        if body.count(old + "\n") != 1:
-            raise MeasureError(f"{Path(template).name} has no single line {old!r}")
-        body = body.replace(old + "\n", new + "\n")
+    body = replaced_lines(body, replace, Path(template).name)
+
+    written = []
 
     def absolute(match):
         path = (Path(template).parent / match.group(2)).resolve()
         if path.name == RECEIVER:
-            (Path(folder) / RECEIVER).write_text(resolved_receiver(path.read_text(), ROOT, folder))
+            text = replaced_lines(path.read_text(), receiver, RECEIVER)
+            (Path(folder) / RECEIVER).write_text(resolved_receiver(text, ROOT, folder))
+            written.append(path)
             return match.group(1) + RECEIVER
         return match.group(1) + str(path)
 
     body = INCLUDE.sub(absolute, body)
+    if receiver and not written:
+        raise MeasureError(f"{Path(template).name} includes no {RECEIVER} to change")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
-def run_deck(folder, template, replace=None):
+def run_deck(folder, template, replace=None, receiver=None):
     """Writes and runs one deck in folder; its log, for any figures that it echoes."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -68,7 +88,7 @@ def run_deck(folder, template, replace=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(template).name
-    (folder / name).write_text(command_deck(template, header, netlist, folder, replace))
+    (folder / name).write_text(command_deck(template, header, netlist, folder, replace, receiver))
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     log = folder / (Path(name).stem + ".log")
     with open(log, "w") as handle:

@@ -4,10 +4,12 @@ import math
 import sys
 
 from .run import main, table
-from .stimulus import F_IF, F_RF, SETTLE
-from .tone import column, phase_deg, tone, wrap_deg
+from .stimulus import F_IF, F_LO, F_RF, SETTLE
+from .tone import column, lo_free_tone, phase_deg, tone, wrap_deg
 
 RF_PERIODS = 185
+# 92 RF periods are 91.0 LO periods, which keeps the LO's kickback at the pin out of the RF bin
+GAIN_RF_PERIODS = 92
 
 
 def differential(data, plus, minus):
@@ -18,6 +20,18 @@ def if_tones(data, periods=2):
     time = column(data, "time")
     i_out = tone(time, differential(data, "out_ip", "out_in"), F_IF, SETTLE, periods)
     q_out = tone(time, differential(data, "out_qp", "out_qn"), F_IF, SETTLE, periods)
+    return i_out, q_out
+
+
+def if_tones_one_period(data):
+    """I and Q output tones over one IF period after settling, each averaged over an LO period.
+
+    The gain settles within the first period, to 0.04 dB of the two-period figure, while the
+    notch residual does not, so the notch bench keeps two periods.
+    """
+    time = column(data, "time")
+    i_out = lo_free_tone(time, differential(data, "out_ip", "out_in"), F_IF, SETTLE, 1, 1 / F_LO)
+    q_out = lo_free_tone(time, differential(data, "out_qp", "out_qn"), F_IF, SETTLE, 1, 1 / F_LO)
     return i_out, q_out
 
 
@@ -36,11 +50,11 @@ def return_loss_db(impedance):
 
 
 def gain_figures(data):
-    i_out, q_out = if_tones(data)
+    i_out, q_out = if_tones_one_period(data)
     figures = {}
     emf = []
     for path in (1, 2):
-        impedance, source = input_impedance(data, path)
+        impedance, source = input_impedance(data, path, GAIN_RF_PERIODS)
         emf.append(source)
         figures[f"zin{path}_re_ohm"] = impedance.real
         figures[f"zin{path}_im_ohm"] = impedance.imag

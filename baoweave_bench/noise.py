@@ -30,6 +30,13 @@ SCALE = 92.5
 DECK = Path(__file__).resolve().parent.parent / "benches" / "noise.sp"
 SCALED_PRINT = "print scaled_capacitors > noise_scaled.txt"
 SEQUENCED_PINS = ("code1", "code2", "park1", "park2", "walk_on")
+# one ngspice process for each analysis, by its number in the deck
+ANALYSIS = ".param analysis=1"
+RUNS = {"rf": 1, "gain": 2, "baseband": 3, "symmetric_gain": 4, "symmetric_baseband": 5}
+SCALED_RUNS = ("gain", "baseband", "symmetric_gain", "symmetric_baseband")
+# path 2's router code inputs, tied to quadrant 2 (bits 10 for every segment) in the symmetric runs
+PATH2_CODES = "+ ip qp in qn park r2_q0 r2_q1 r2_q2 r2_q3 r2_q4 r2_q5 r2_q6 r2_q7"
+PATH2_QUADRANT_2 = "+ ip qp in qn park vss vdd vss vdd vss vdd vss vdd"
 
 
 def read_printout(path):
@@ -131,24 +138,46 @@ def baseband_shares(devices):
     return sorted(blocks.items(), key=lambda item: -item[1]), ranked
 
 
-def noise_figures(rf_values, baseband_values, frozen_gain):
-    check_frequency(rf_values, F_RF, "RF")
+def baseband_terms(baseband_values):
+    """Baseband noise factor and the bias generator's share of it."""
     check_frequency(baseband_values, F_IF, "baseband")
+    devices = device_noise(baseband_values)
+    baseband = split_noise(devices, "baseband")
+    blocks, _ = baseband_shares(devices)
+    return baseband_factor(baseband["baseband"], baseband["source"]), dict(blocks).get("xbias", 0.0)
+
+
+def noise_figures(rf_values, baseband_values, frozen_gain, symmetric=None):
+    """Figures of the in-phase runs, and of the symmetric cross-check when symmetric holds its
+    baseband printout and frozen gain. The cross-check takes the in-phase RF-side factor."""
+    check_frequency(rf_values, F_RF, "RF")
     rf = split_noise(device_noise(rf_values), "rf")
-    baseband_devices = device_noise(baseband_values)
-    baseband = split_noise(baseband_devices, "baseband")
     factor_rf = rf_factor(rf["rf"], rf["source"])
-    factor_bb = baseband_factor(baseband["baseband"], baseband["source"])
-    blocks, _ = baseband_shares(baseband_devices)
-    return {
-        "nf_db": noise_figure_db(factor_rf, factor_bb),
+    factor_bb, bias = baseband_terms(baseband_values)
+    figures = {"nf_db": noise_figure_db(factor_rf, factor_bb)}
+    if symmetric is not None:
+        symmetric_values, symmetric_gain = symmetric
+        # Each path drives its own TIA half, so the output is driven differentially, which gives
+        # about twice the in-phase run's frozen gain (1.95 at tt): there the current enters one half
+        # and half of it is common mode. Path 2 left on I+ with its input inverted cancels path 1.
+        if not 1 < symmetric_gain / frozen_gain < 4:
+            raise MeasureError(f"the symmetric run's frozen gain is {symmetric_gain:.4g} against "
+                               f"{frozen_gain:.4g} in phase, so path 2 did not reach I-")
+        symmetric_bb, symmetric_bias = baseband_terms(symmetric_values)
+        figures["nf_symmetric_db"] = noise_figure_db(factor_rf, symmetric_bb)
+    figures |= {
         "rf_factor": factor_rf,
         "baseband_factor": factor_bb,
-        "bias_factor": dict(blocks).get("xbias", 0.0),
+        "bias_factor": bias,
         "folding_factor": FOLDING,
         "conversion_factor": CONVERSION,
         "implied_gain_db": 20 * math.log10(CONVERSION * frozen_gain),
     }
+    if symmetric is not None:
+        figures["baseband_factor_symmetric"] = symmetric_bb
+        figures["bias_factor_symmetric"] = symmetric_bias
+        figures["implied_gain_symmetric_db"] = 20 * math.log10(CONVERSION * symmetric_gain)
+    return figures
 
 
 def write_breakdown(path, baseband_values, count=15):
@@ -212,9 +241,9 @@ def array_capacitors(netlist_text):
 def check_sequenced_pins(deck_text):
     """The noise deck must hold every pin that passes the walk sequencer at 0.
 
-    d_cosim drives its outputs only after the first time step, so the routers and the TIA see
-    every sequencer output low at each operating point, whatever the pins say. Icarus also runs
-    only once in an ngspice process, and the later analyses keep those low outputs.
+    d_cosim drives its outputs only after the first time step, so the routers see every sequencer
+    output low at each operating point, whatever the pins say. The TIA takes walk from the pin,
+    and walk high would put it in slice-walk mode with the routers in normal mode.
     """
     words = " ".join(line for line in deck_text.splitlines() if line.lower().startswith(".param"))
     values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", words))
@@ -234,7 +263,7 @@ def scaling_lines(capacitors):
 
 
 def simulate():
-    """Runs the noise deck in the run folder with the array capacitors scaled."""
+    """Runs each analysis of the noise deck in its own folder, with the array capacitors scaled."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise MeasureError("SIGNOFF_NETLIST is not set")
@@ -243,21 +272,35 @@ def simulate():
         check_sequenced_pins(DECK.read_text())
     except OSError as error:
         raise MeasureError(f"cannot read {error.filename}: {error.strerror}") from None
-    run_deck(run_folder(), DECK, {SCALED_PRINT: "\n".join(scaling_lines(capacitors))})
+    folder = run_folder()
+    scaling = "\n".join(scaling_lines(capacitors))
+    for run, analysis in RUNS.items():
+        replace = {ANALYSIS: f".param analysis={analysis}", SCALED_PRINT: scaling}
+        receiver = {PATH2_CODES: PATH2_QUADRANT_2} if run.startswith("symmetric") else None
+        run_deck(folder / run, DECK, replace, receiver)
     return len(capacitors)
+
+
+def frozen_gain(path):
+    gain = read_printout(path)
+    if "frozen_gain" not in gain or gain["frozen_gain"] <= 0:
+        raise MeasureError(f"{path.parent.name}/{path.name} has no positive frozen_gain")
+    return gain["frozen_gain"]
 
 
 def measure():
     folder = run_folder()
-    scaled = read_printout(folder / "noise_scaled.txt")
-    if scaled.get("scaled_capacitors", 0) < len(ARRAY_CELLS):
-        raise MeasureError("the baseband run scaled no array capacitor")
-    gain = read_printout(folder / "noise_gain.txt")
-    if "frozen_gain" not in gain or gain["frozen_gain"] <= 0:
-        raise MeasureError("noise_gain.txt has no positive frozen_gain")
-    baseband = read_printout(folder / "noise_bb.txt")
-    figures = noise_figures(read_printout(folder / "noise_rf.txt"), baseband, gain["frozen_gain"])
+    for run in SCALED_RUNS:
+        scaled = read_printout(folder / run / "noise_scaled.txt")
+        if scaled.get("scaled_capacitors", 0) < len(ARRAY_CELLS):
+            raise MeasureError(f"the {run} run scaled no array capacitor")
+    baseband = read_printout(folder / "baseband" / "noise_bb.txt")
+    symmetric = read_printout(folder / "symmetric_baseband" / "noise_bb.txt")
+    figures = noise_figures(read_printout(folder / "rf" / "noise_rf.txt"), baseband,
+                            frozen_gain(folder / "gain" / "noise_gain.txt"),
+                            (symmetric, frozen_gain(folder / "symmetric_gain" / "noise_gain.txt")))
     write_breakdown(folder / "noise_breakdown.txt", baseband)
+    write_breakdown(folder / "noise_breakdown_symmetric.txt", symmetric)
     return figures
 
 

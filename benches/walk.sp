@@ -8,12 +8,13 @@ Baoweave slice walk, path 1's segments 1, 2, 4 and 8 in I+ stepped by the sequen
 .param code1=0 code2=0 park1=0 park2=0 rsel=7 csel=0 walk_on=1
 
 * tester timing
-* d_cosim holds walk low to the TIA through the operating point, and the doubled TIA current then
-* takes about 300 ns to settle, so the first window opens at 300 ns. Every strobe leads its
-* segment's one-period window by the same 60 ns of settling. Strobes 1 to 4 select steps 0 to 3.
-* Each pulse starts half an edge early so that it crosses vdd/2 on time, and the run goes 1 ns
-* past the last window, which ends where a fifth strobe would fall.
-.param settle=60n window=100n first_window=300n reset_release=5n edge=100p
+* The TIA takes walk from the pin, so the operating point already holds its doubled current. Each
+* window ends one LO period short of the next strobe, so the first starts at 80.9 ns, after the
+* 80 ns that every receiver bench settles. Every strobe leads its segment's one-period window by
+* the same 60 ns of settling. Strobes 1 to 4 select steps 0 to 3. Each pulse starts half
+* an edge early so that it crosses vdd/2 on time, and the run goes 1 ns past the last window,
+* which ends where a fifth strobe would fall.
+.param settle=60n window=100n first_window=82n reset_release=5n edge=100p
 .csparam vdd_level={vdd}
 .csparam reset_release={reset_release}
 .csparam edge={edge}

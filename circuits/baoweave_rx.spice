@@ -2,7 +2,7 @@
 
 * slice-walk sequencer, its RTL run by Icarus from the build (make cosim)
 * d_cosim holds every output low until the first time step, so an operating point sees all codes
-* at 0 and walk low whatever the pins say. Icarus runs only once in an ngspice process, and a
+* at 0 whatever the pins say. Icarus runs only once in an ngspice process, and a
 * second analysis in the same run reports mismatched port counts and keeps those low outputs.
 .model walk_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/walk_sequencer_cosim.vvp"]
 + delay=100p
@@ -61,13 +61,25 @@ XBIAS vbp_lnta vbp_tia vbp_park vdd vss bias_gen
 XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd vss lo_gen
 
 * slice-walk sequencer between the code pins and the routers
+* Its own walk output, a copy of the pin, drives nothing (see the TIA's walk buffer below).
 XSEQ strobe resetn walk
 + p1_q0 p1_q1 p1_q2 p1_q3 p1_q4 p1_q5 p1_q6 p1_q7
 + p2_q0 p2_q1 p2_q2 p2_q3 p2_q4 p2_q5 p2_q6 p2_q7
 + p1_park0 p1_park1 p1_park2 p1_park3 p2_park0 p2_park1 p2_park2 p2_park3
 + r1_q0 r1_q1 r1_q2 r1_q3 r1_q4 r1_q5 r1_q6 r1_q7
 + r2_q0 r2_q1 r2_q2 r2_q3 r2_q4 r2_q5 r2_q6 r2_q7
-+ r1_park0 r1_park1 r1_park2 r1_park3 r2_park0 r2_park1 r2_park2 r2_park3 walk_tia walk_logic
++ r1_park0 r1_park1 r1_park2 r1_park3 r2_park0 r2_park1 r2_park2 r2_park3 walk_seq walk_logic
+
+* TIA walk buffer
+* The TIA takes walk from the pin through this buffer, not from the sequencer, whose walk output
+* is the pin itself. d_cosim drives nothing at an operating point, so a TIA fed by the sequencer
+* entered walk mode only after it and took 300 ns to settle to the doubled current.
+* minimum inverter, static pin
+XMWN1 walk_b walk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWP1 walk_b walk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* twice the first, for the gates of both TIAs
+XMWN2 walk_tia walk_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMWP2 walk_tia walk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * path 1, the array that is drawn
 XA1 rf1 lo0 lo1 lo2 lo3

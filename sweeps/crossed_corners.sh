@@ -4,10 +4,11 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 signoff=${SIGNOFF:-signoff}
-config=sweeps/crossed_corners.toml
+corners_file=sweeps/crossed_corners.toml
+config=build/crossed_corners.toml
 record=$root/doc/records/crossed_corners.txt
 tree=$root/build/crossed_tree
-benches="tia_step startup lnta_step lnta bias tia_zin lo_phases bias_startup"
+benches="tia_step startup lnta_step lnta bias tia_zin lo_phases bias_startup noise"
 
 # exact copy of the commit
 commit=$(git rev-parse --short HEAD)
@@ -17,29 +18,31 @@ git archive HEAD | tar -x -C "$tree" || { echo "crossed-corners: git archive fai
 
 # The sweep files are taken from the working tree until they are committed, and the record says so.
 source_note="sweep files as committed"
-if ! git ls-files --error-unmatch $config sweeps/crossed_corners.sh >/dev/null 2>&1 \
+if ! git ls-files --error-unmatch $corners_file sweeps/crossed_corners.sh >/dev/null 2>&1 \
     || ! git diff --quiet HEAD -- sweeps; then
   mkdir -p "$tree/sweeps"
-  cp $config sweeps/crossed_corners.sh "$tree/sweeps/"
+  cp $corners_file sweeps/crossed_corners.sh "$tree/sweeps/"
   source_note="sweep files from the working tree, not from the commit"
 fi
 cd "$tree"
 
-# The configuration must stay signoff/baoweave.toml with corners added.
-check=$(python3 - "$config" "$commit" 2>&1 <<'EOF'
+# The configuration is signoff/baoweave.toml with the crossed corners added, and nothing else.
+mkdir -p build
+cat signoff/baoweave.toml $corners_file > $config
+check=$(python3 - "$corners_file" "$commit" 2>&1 <<'EOF'
 import sys, tomllib
-sweep = tomllib.load(open(sys.argv[1], "rb"))
-base = tomllib.load(open("signoff/baoweave.toml", "rb"))
-sweep.pop("corner", None)
-if sweep != base:
-    keys = sorted(k for k in set(sweep) | set(base) if sweep.get(k) != base.get(k))
+corners = tomllib.load(open(sys.argv[1], "rb"))
+if set(corners) != {"corner"}:
     print(f"# written by make crossed-corners on commit {sys.argv[2]}, which stopped before any run")
-    sys.exit(f"crossed-corners: {sys.argv[1]} differs from signoff/baoweave.toml in {', '.join(keys)}")
+    sys.exit(f"crossed-corners: {sys.argv[1]} must hold corners alone, and holds {', '.join(sorted(corners))}")
 EOF
 ) || { echo "$check" | tee "$record"; exit 1; }
+check=$("$signoff" validate $config 2>&1) \
+  || { { echo "# written by make crossed-corners on commit $commit, which stopped before any run"
+         echo "$check"; } | tee "$record"; exit 1; }
 
 # tt first as the reference, then the configuration's own corners
-corners="tt $(python3 -c 'import sys, tomllib; print(" ".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' "$config")"
+corners="tt $(python3 -c 'import sys, tomllib; print(" ".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' "$corners_file")"
 
 log=build/crossed_logs
 mkdir -p $log
@@ -64,15 +67,17 @@ xargs -P 2 -L 1 sh -c '
 failed=""
 {
   echo "# written by make crossed-corners on commit $commit, $(date -u '+%F %H:%M UTC'), $source_note"
-  echo "# signoff sim $config BENCH --corner CORNER, on the schematic, from a copy of the commit in build/crossed_tree"
+  echo "# signoff sim $config BENCH --corner CORNER, path 1 extracted as in CI, from a copy of the commit in build/crossed_tree"
+  echo "# $config is signoff/baoweave.toml followed by the corners of $corners_file"
   echo "# benches: $benches"
-  echo "# left out: walk, notch, psrr, gain and noise, the whole receiver's runs of 30 to 40 minutes; each block has a shorter bench here"
+  echo "# noise runs at -20 and 85 C at every crossing, the temperatures of its row, in place of the crossing's own"
+  echo "# left out: walk, notch, psrr and gain, the whole receiver's transients of 11 to 45 CPU minutes a run; each block has a shorter bench here"
   echo "# tt runs first as the reference. Each run's seconds are wall-clock, two runs at a time."
-  python3 - "$config" <<'EOF'
+  python3 - "$corners_file" <<'EOF'
 import sys, tomllib
-config = tomllib.load(open(sys.argv[1], "rb"))
+config = tomllib.load(open("signoff/baoweave.toml", "rb"))
 limits = tomllib.load(open(config["include"], "rb"))
-for corner in limits["corner"][:1] + config["corner"]:
+for corner in limits["corner"][:1] + tomllib.load(open(sys.argv[1], "rb"))["corner"]:
     rc = f", res and cap {corner['res']}" if "res" in corner else ""
     print(f"# corner {corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C{rc}")
 EOF

@@ -18,7 +18,7 @@ def cosine(time, amplitude, frequency, phase=0.0):
     return amplitude * np.cos(2 * math.pi * frequency * time + phase)
 
 
-def receiver_table(i_amp=0.1, q_amp=0.1, q_lead=math.pi / 2, emf=6.3e-3, zin=(50 + 0j, 50 + 0j)):
+def receiver_table(i_amp=0.1, q_amp=0.1, q_lead=math.pi / 2, emf=6.3e-3, zin=(60 + 0j, 60 + 0j)):
     time = grid()
     table = {"time": time}
     table["v(out_ip)"] = 0.6 + cosine(time, i_amp / 2, F_IF)
@@ -38,6 +38,23 @@ def test_gain_is_output_over_half_the_emf():
     assert figures["gain_db"] != pytest.approx(20 * math.log10(0.1 / 6.3e-3), abs=1)
 
 
+def test_gain_over_one_if_period_ignores_lo_ripple():
+    table = receiver_table(i_amp=0.1, emf=6.3e-3)
+    spikes = cosine(table["time"], 0.05, 915e6, 0.3) + cosine(table["time"], 0.02, 1830e6)
+    table["v(out_ip)"] = table["v(out_ip)"] + spikes
+    figures = gain.gain_figures(table)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.1 / 3.15e-3), abs=0.01)
+
+
+def test_gain_run_shorter_than_one_if_period_and_half_an_lo_period_fails():
+    table = receiver_table()
+    short = {name: values[table["time"] < 180.3e-9] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        gain.gain_figures(short)
+    enough = {name: values[table["time"] < 181e-9] for name, values in table.items()}
+    gain.gain_figures(enough)
+
+
 def test_quadrature_sign_and_balance():
     straight = gain.gain_figures(receiver_table(q_amp=0.09))
     assert straight["q_lead_deg"] == pytest.approx(90, abs=0.2)
@@ -47,8 +64,8 @@ def test_quadrature_sign_and_balance():
 
 
 def test_input_impedance_and_worst_return_loss_in_both_orders():
-    first = gain.gain_figures(receiver_table(zin=(100 + 0j, 50 + 0j)))
-    second = gain.gain_figures(receiver_table(zin=(50 + 0j, 100 + 0j)))
+    first = gain.gain_figures(receiver_table(zin=(100 + 0j, 60 + 0j)))
+    second = gain.gain_figures(receiver_table(zin=(60 + 0j, 100 + 0j)))
     assert first["zin1_re_ohm"] == pytest.approx(100, rel=0.01)
     assert first["zin2_im_ohm"] == pytest.approx(0, abs=0.5)
     assert first["return_loss_db"] == pytest.approx(-20 * math.log10(50 / 150), abs=0.05)

@@ -129,24 +129,29 @@ def test_garbled_noise_printout_fails(tmp_path, text):
         noise.read_printout(path)
 
 
-def test_missing_printout_fails(tmp_path, monkeypatch):
+def prepared_run(tmp_path, monkeypatch, scaled="3.4e1", symmetric_gain="1.95e2", skip=None):
+    """Printouts of the five runs, each in its own folder as the bench writes them."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        noise.measure()
-    (tmp_path / "noise_scaled.txt").write_text("scaled_capacitors = 3.4e1\n")
-    with pytest.raises(MeasureError):
-        noise.measure()
-    (tmp_path / "noise_gain.txt").write_text("frozen_gain = 1.2e2\n")
-    with pytest.raises(MeasureError):
-        noise.measure()
+    for run in noise.RUNS:
+        (tmp_path / run).mkdir()
+    rf_run(tmp_path / "rf")
+    baseband_run(tmp_path / "baseband")
+    baseband_run(tmp_path / "symmetric_baseband", bias=0.5)
+    (tmp_path / "gain" / "noise_gain.txt").write_text("frozen_gain = 1.0e2\n")
+    (tmp_path / "symmetric_gain" / "noise_gain.txt").write_text(f"frozen_gain = {symmetric_gain}\n")
+    for run in noise.SCALED_RUNS:
+        (tmp_path / run / "noise_scaled.txt").write_text(f"scaled_capacitors = {scaled}\n")
+    if skip:
+        (tmp_path / skip).unlink()
 
 
-def prepared_run(tmp_path, monkeypatch, scaled):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    rf_run(tmp_path)
-    baseband_run(tmp_path)
-    (tmp_path / "noise_gain.txt").write_text("frozen_gain = 1.0e2\n")
-    (tmp_path / "noise_scaled.txt").write_text(f"scaled_capacitors = {scaled}\n")
+@pytest.mark.parametrize("skip", ["rf/noise_rf.txt", "baseband/noise_bb.txt", "symmetric_baseband/noise_bb.txt",
+                                  "gain/noise_gain.txt", "symmetric_gain/noise_gain.txt",
+                                  "symmetric_gain/noise_scaled.txt"])
+def test_missing_printout_fails(tmp_path, monkeypatch, skip):
+    prepared_run(tmp_path, monkeypatch, skip=skip)
+    with pytest.raises(MeasureError):
+        noise.measure()
 
 
 def test_unscaled_baseband_run_fails(tmp_path, monkeypatch):
@@ -156,10 +161,67 @@ def test_unscaled_baseband_run_fails(tmp_path, monkeypatch):
 
 
 def test_measure_prints_the_figures_and_writes_the_breakdown(tmp_path, monkeypatch):
-    prepared_run(tmp_path, monkeypatch, scaled="3.4e1")
+    prepared_run(tmp_path, monkeypatch)
     figures = noise.measure()
-    assert set(figures) >= {"nf_db", "rf_factor", "baseband_factor", "implied_gain_db"}
+    assert list(figures)[:2] == ["nf_db", "nf_symmetric_db"]
+    assert set(figures) >= {"rf_factor", "baseband_factor", "implied_gain_db", "baseband_factor_symmetric"}
     assert (tmp_path / "noise_breakdown.txt").read_text().splitlines()[1].startswith("xbias 4")
+    assert (tmp_path / "noise_breakdown_symmetric.txt").read_text().splitlines()[1].startswith("xti 1")
+
+
+def test_symmetric_cross_check_from_known_contributions(tmp_path):
+    (tmp_path / "symmetric").mkdir()
+    symmetric = (baseband_run(tmp_path / "symmetric", bias=0.5, tia=1.0), 195.0)
+    figures = noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path), 100.0, symmetric)
+    assert figures["baseband_factor_symmetric"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["bias_factor_symmetric"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["nf_symmetric_db"] == pytest.approx(10 * math.log10(4.0 * math.pi ** 2 / 8 + 1.5), abs=1e-6)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(4.0 * math.pi ** 2 / 8 + 5), abs=1e-6)
+    assert figures["implied_gain_symmetric_db"] == pytest.approx(20 * math.log10(195 * math.sqrt(2) / math.pi))
+
+
+@pytest.mark.parametrize("gain", [3.0, 90.0, 450.0])
+def test_symmetric_run_whose_path_2_cancels_fails(tmp_path, gain):
+    (tmp_path / "symmetric").mkdir()
+    symmetric = (baseband_run(tmp_path / "symmetric"), gain)
+    with pytest.raises(MeasureError, match="did not reach"):
+        noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path), 100.0, symmetric)
+
+
+def test_symmetric_printout_at_the_wrong_frequency_fails(tmp_path):
+    symmetric = (rf_run(tmp_path), 195.0)
+    with pytest.raises(MeasureError):
+        noise.noise_figures(rf_run(tmp_path), baseband_run(tmp_path), 100.0, symmetric)
+
+
+def test_each_analysis_gets_its_own_deck(tmp_path):
+    from baoweave_bench.command import command_deck
+    root = tmp_path / "project"
+    decks = {}
+    for run, analysis in noise.RUNS.items():
+        folder = tmp_path / run
+        folder.mkdir()
+        receiver = {noise.PATH2_CODES: noise.PATH2_QUADRANT_2} if run.startswith("symmetric") else None
+        decks[run] = command_deck(noise.DECK, "/h.spice", "/c.spice", folder,
+                                  {noise.ANALYSIS: f".param analysis={analysis}"}, receiver).splitlines()
+        assert f".param analysis={analysis}" in decks[run]
+        assert decks[run].count(".param analysis=1") == (analysis == 1)
+        rx = (folder / "baoweave_rx.spice").read_text().splitlines()
+        assert (noise.PATH2_QUADRANT_2 in rx) == run.startswith("symmetric")
+        assert (noise.PATH2_CODES in rx) != run.startswith("symmetric")
+    assert not root.exists()
+
+
+def test_symmetric_codes_are_quadrant_2_of_every_segment():
+    from pathlib import Path
+    receiver = (Path(__file__).resolve().parents[1] / "circuits" / "baoweave_rx.spice").read_text()
+    assert receiver.splitlines().count(noise.PATH2_CODES) == 1
+    pins = noise.PATH2_CODES.split()[-8:]
+    tied = noise.PATH2_QUADRANT_2.split()[-8:]
+    assert pins == [f"r2_q{bit}" for bit in range(8)]
+    levels = [{"vss": 0, "vdd": 1}[net] for net in tied]
+    assert [levels[2 * segment] + 2 * levels[2 * segment + 1] for segment in range(4)] == [2, 2, 2, 2]
+    assert noise.PATH2_QUADRANT_2.split()[:6] == noise.PATH2_CODES.split()[:6]
 
 
 SCHEMATIC = """
@@ -204,6 +266,7 @@ def test_noise_deck_scales_the_array_capacitors(tmp_path):
     replace = {noise.SCALED_PRINT: "\n".join(noise.scaling_lines(["xdut.xa1.x70"]))}
     lines = command_deck(noise.DECK, "/run/header.spice", "/run/cells.spice", tmp_path,
                          replace).splitlines()
+    lines = [line.strip() for line in lines]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".include baoweave_rx.spice" in lines
     scaled = lines.index("let scaled_capacitors = 1")
