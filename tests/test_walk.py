@@ -12,7 +12,7 @@ from baoweave_bench.tone import MeasureError
 
 VDD = 1.8
 SETTLE_AFTER_STROBE = 60e-9
-FIRST_WINDOW = 82e-9
+FIRST_WINDOW = 300e-9
 PERIOD = walk.WINDOW + SETTLE_AFTER_STROBE
 FIRST_STROBE = FIRST_WINDOW - SETTLE_AFTER_STROBE
 DECK = Path(__file__).resolve().parents[1] / "benches" / "walk.sp"
