@@ -71,7 +71,7 @@ failed=""
   echo "# $config is signoff/baoweave.toml followed by the corners of $corners_file"
   echo "# benches: $benches"
   echo "# noise runs at -20 and 85 C at every crossing, the temperatures of its row, in place of the crossing's own"
-  echo "# left out: walk, notch, psrr and gain, the whole receiver's transients of 11 to 45 CPU minutes a run; each block has a shorter bench here"
+  echo "# left out: walk, notch, psrr and gain, the whole receiver's transients of 11 to 60 CPU minutes a run; each block has a shorter bench here"
   echo "# tt runs first as the reference. Each run's seconds are wall-clock, two runs at a time."
   python3 - "$corners_file" <<'EOF'
 import sys, tomllib
