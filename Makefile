@@ -35,7 +35,9 @@ test: circuits cosim venv
 notch: circuits cosim layout venv
 	@echo "notch: two 280 ns transients of the whole receiver at tt, about half an hour of one core"
 	@start=$$(date +%s); \
-	$(SIGNOFF) sim $(CONFIG) notch --corner tt; status=$$?; \
+	$(SIGNOFF) sim $(CONFIG) notch --corner tt --out build/signoff/notch_main & pid=$$!; \
+	tools/follow_progress.sh $$pid build/signoff/notch_main notch; \
+	wait $$pid; status=$$?; \
 	echo "notch: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # one bench at one corner, e.g. make sim BENCH=gain CORNER=ss_cold

@@ -7,6 +7,7 @@ two receiver transients runs two processes.
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from .tone import MeasureError
@@ -79,6 +80,13 @@ def command_deck(template, header, netlist, folder, replace=None, receiver=None)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
+def progress(folder, message):
+    """A time-stamped line in progress.log beside the deck folders, which make notch follows,
+    because signoff prints a bench's output only when it ends."""
+    with open(Path(folder).parent / "progress.log", "a") as handle:
+        handle.write(f"{time.strftime('%H:%M:%S')}  {message}\n")
+
+
 def run_deck(folder, template, replace=None, receiver=None):
     """Writes and runs one deck in folder; its log, for any figures that it echoes."""
     try:
@@ -91,9 +99,12 @@ def run_deck(folder, template, replace=None, receiver=None):
     (folder / name).write_text(command_deck(template, header, netlist, folder, replace, receiver))
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     log = folder / (Path(name).stem + ".log")
+    progress(folder, f"started {folder.name}/{name}")
+    start = time.monotonic()
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT)
+    progress(folder, f"ended {folder.name}/{name} after {time.monotonic() - start:.0f} s")
     text = log.read_text()
     errors = [line for line in text.splitlines()
               if line.lower().startswith("error") or "simulation(s) aborted" in line

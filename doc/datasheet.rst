@@ -21,11 +21,11 @@ Block diagram
 
    rf1 ─ rf_esd ─ slice_array (drawn)  ─segments 1,2,4,8─► rx_path (4 quadrant routers) ───┐
    rf2 ─ rf_esd ─ slice_array_p2       ─segments 1,2,4,8─► rx_path (4 quadrant routers) ───┤
-                    ▲ vddv header ◄── bias_gen ──► TIA headers, park_bias       ▲          │
+                    ▲ LNTA PMOS line ◄── bias_gen ──► TIA headers, park_bias    ▲          │
    clk_i, clk_q ──► lo_gen ──lo0..lo3 (25 %)──► both arrays                     │ codes    │ ip qp in qn
    p1_*, p2_*, walk, strobe, resetn ──► walk_sequencer ─────────────────────────┘          │
-                                             │ walk                                        ▼
-   rsel, csel ───────────────────────────────┴─────────────────────────────► tia (I), tia (Q) ──► out_ip out_in out_qp out_qn
+                                                                                           ▼
+   rsel, csel, walk (buffered) ────────────────────────────────────────────► tia (I), tia (Q) ──► out_ip out_in out_qp out_qn
 
 Path 1's slice array is drawn and extracted. Path 2 uses the array's schematic under the name
 ``slice_array_p2``, with the wire loads of path 1's extraction, so the two paths differ only by what
@@ -400,5 +400,6 @@ so all four segments share one centroid::
    s4 s2 s1 s2 s4
    s8 s8 s4 s8 s8
 
-A ring of 20 dummy slices surrounds the grid, and every LO line and segment output runs the full
-row past every unit. The array covers 74,836 µm². Its picture is in the curves above.
+A ring of 20 dummy slices surrounds the grid. Every segment output runs the full row past every
+unit, and the LO and PMOS gate tracks run past every real unit to the last real column. The array
+covers 84,048 µm². Its picture is in the curves above.

@@ -125,8 +125,9 @@ LO generator
   lo3. Resizing the first stage brought the spread to 2 to 5 ps.
 - With small drivers the PMOS delay set the rising edge, and the gap grew from 16 ps at tt to 45 ps
   at ss_cold. A larger driver PMOS and a stronger NAND pull-up put that delay on both edges.
-- The bench measures the gaps at vdd/2, which flatters ss_cold: the mixer switches turn on nearer
-  1 V there. The receiver's gain bench shows the real loss.
+- The bench measured the gaps at vdd/2, which flatters ss_cold, where the mixer switches turn on
+  nearer 1.3 V, and ff_hot, where they turn on below vdd/2. It now measures them at the switches'
+  turn-on level (see "Power and headroom" below).
 
 Benches and measurements
 ------------------------
@@ -611,11 +612,11 @@ Planted faults
 --------------
 
 Besides the walk-gate fault in the TIA and the layout fault of the drawn array, two faults came with
-this work. ``tests/faults/lo_gate_sizes_swapped.patch`` swaps the widths of lo0's gating NAND, so
+this work. ``tests/faults/lo_gate_sizes_swapped.patch`` swaps the widths of lo0's pull-up NAND, so
 its NMOS stack is strong and its PMOS pair weak. lo0 then rises early and falls late and overlaps
-its neighbours. On the schematic of ``lo_gen`` (``signoff sim`` of ``lo_phases`` with the patch
-applied) lo0 widened from 254 to 371 ps at tt and the smallest gap fell from 18.9 ps to -61 ps
-(-96 ps at ss_cold, -41 ps at ff_hot), which the row ``lo_nonoverlap`` catches. The model bench
+its neighbours. On the LO generator of commit 1be654f (``signoff sim`` of ``lo_phases`` with the
+patch applied to a copy) the smallest gap at the switches' turn-on level fell from 43.6 ps to
+-10.1 ps at tt and from 9.9 ps to -26.7 ps at ff_hot, which the row ``lo_nonoverlap`` catches. The model bench
 reads the same widths (``lo_width0_ps``), so the fault moves a model figure, and it costs a 2 s
 bench at each corner instead of a model run. ``tests/faults/sequencer_step_off_by_one.patch``
 takes the step from the count without subtracting one, and the cocotb bench reads 39 failures of
@@ -689,9 +690,10 @@ The sequencer inside the receiver
 
 ``baoweave_rx`` runs the sequencer's own RTL through XSPICE d_cosim with Icarus
 (``rtl/walk_sequencer_cosim.sv`` packs its ports into one input and one output vector). ADC bridges
-read the pins at vdd/2, and DAC bridges with 100 ps edges drive the routers' decoders and the TIA's
-``walk`` input. The bridges stand for the logic's output drivers. Three limits of d_cosim shaped
-the benches.
+read the pins at vdd/2, and DAC bridges with 100 ps edges drive the routers' decoders. The bridges
+stand for the logic's output drivers. The TIA takes ``walk`` from the pin through a two-inverter
+buffer, because the sequencer's own ``walk`` output is the pin itself. Three limits of d_cosim
+shaped the benches.
 
 - Icarus runs once in an ngspice process. From the second analysis on, ngspice reports
   mismatched port counts and every sequencer output stays low. ``notch`` and ``psrr``, which need
@@ -700,8 +702,11 @@ the benches.
   the seed and the two decks differ only in one parameter.
 - d_cosim drives nothing at an operating point, so every operating point sees all codes at 0 and
   ``walk`` low. The noise deck's pins are all 0, and ``noise.py`` refuses a deck whose pins are
-  not. In the walk run the TIA's doubled current only starts after the operating point and takes
-  about 300 ns to settle, so the first walk window opens at 300 ns.
+  not. With the TIA fed through the sequencer, the walk run's doubled TIA current only started
+  after the operating point and took about 300 ns to settle. The buffer from the pin puts the
+  doubled current in the operating point, but the bias lines still settle for a few hundred
+  nanoseconds after the LO starts, and a first window at 81 ns read the walk errors 0.5 to 0.8
+  points higher, so the first window still opens at 300 ns.
 - XSPICE lowers the truncation-error tolerance from 7 to 1, which made every receiver deck about
   2.5 times slower. ``set xtrtol=7`` restores the old step control. The gain at tt then read
   43.42 dB against 43.43 dB before the sequencer (``signoff sim`` of ``gain`` on the working tree
@@ -736,3 +741,213 @@ would be the model's receiver transient, which repeats the gain bench's first 18
 benches share no results, so it stays. The clean-clone run of commit e74a67f, which moved the noise factor
 equation into the model, took 3,481 s with the same figures.
 
+
+Power and headroom
+------------------
+
+The first release candidate (commit d67d4ad) met every locked row with little to spare: 39.3 mW
+against the 40 mW power row, 8.90 dB of noise estimate against 9 dB, and an LNTA that lost its
+current control at 1.62 V. This section covers the rework of the LNTA bias, the LO power and the
+array's tracks. Figures name their runs. "Extracted" means path 1 as extracted from the redrawn
+array, with path 2 carrying the loads of that extraction.
+
+LNTA current at the low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit inverter sat under a shared PMOS header. At ss and 1.62 V the inverter needed about
+1.57 V, the header left saturation, and the array's current was set by the devices rather than by
+the bias generator. The header is gone now. Each unit's NMOS keeps its gate on ``in`` with the
+feedback resistor, and each unit's LVT PMOS is a current source with its source on vdd and its gate
+on ``pg``, a net shared by the array's 15 units. ``pg`` is coupled to ``in`` by 15 pF (eight kit
+units), so the PMOS still adds its transconductance at RF, and it is biased from the ``vbp`` port
+through 0.5 kΩ, a 1.8 pF capacitor to vdd and 2 kΩ. The PMOS has about 1 V across it at 1.62 V.
+
+The bias line copies the unit PMOS. A diode-connected quarter-unit replica, the first cut, missed
+the new row ``lnta_current_low_supply`` (at least 90 %): it read 88.1 % at -20 °C at every corner
+(``signoff sim`` of ``lnta`` on the schematic of commit 331d40c). About 3 points of the drop came
+from the bias core's own supply dependence. The rest came from the L = 0.35 µm PMOS, whose drain in
+the array sits at the NMOS gate voltage and so gains 0.18 V of drain voltage from 1.62 V to 1.8 V,
+while a diode's does not. The line is now set by a replica inverter (a quarter of the unit PMOS into
+a quarter of the unit NMOS, diode-connected as the unit's NMOS is through its feedback resistor)
+and a five-transistor amplifier that holds the replica's NMOS voltage equal to that of a second
+quarter-unit NMOS fed with the reference current. The replica's PMOS then sees the unit's own drain
+voltage at every supply.
+
+.. list-table:: Array current at 1.62 V against 1.8 V, same corner and temperature
+   :header-rows: 1
+
+   * - Corner
+     - Header (commit d67d4ad)
+     - Replica loop (commit 6e11c6b)
+   * - tt, -20 / 85 °C
+     - 88.0 % (27 °C)
+     - 95.7 / 96.4 %
+   * - ss, -20 / 85 °C
+     - 66.2 / 74.9 %
+     - 95.6 / 95.6 %
+   * - ff, -20 / 85 °C
+     - 94.2 % (85 °C)
+     - 95.8 / 96.6 %
+
+The header column is ``signoff sim`` of ``lnta`` on the schematic of the unchanged circuits, the
+right column ``signoff sim`` of ``lnta`` with path 1 extracted. Failures on the way:
+
+- The first amplifier had an 11 µA tail and a mirror of 2 µm standard PMOS. Its mirror diode needed
+  1.2 V, so the pair starved whenever the tail grew, and start-up took 1.06 to 1.82 µs.
+- With its tail fed from the filtered copy of the core's gate, the amplifier stayed off until that
+  filter charged, and the line drifted for a microsecond.
+- Even with a healthy amplifier the line settled with a time constant of 400 to 500 ns at ff_hot.
+  Both arrays' ``pg`` networks load it with about 80 pF, because ``in`` swings against ``pg`` as
+  the current changes and multiplies the 15 pF of each coupling capacitor. The tail is now wide
+  and short, fed from the core's gate directly (0.15 pF on it), and runs at about 0.4 mA at tt.
+- ``pg`` then lagged the line through 5.4 kΩ and set start-up at 1104 ns at ff_hot. With 0.5 kΩ in
+  both resistors it followed, but the noise breakdown of ``noise`` at ss_cold showed the resistor
+  on ``pg`` at 5 % of each source's noise: through the coupling capacitor it is a shunt at the
+  input. At 2 kΩ it cost 0.28 dB less (schematic runs on scratch copies), and start-up still holds.
+- The start-up bench watched the removed ``vddv`` and stopped with "no such vector"; it now watches
+  ``pg``. The ``bias`` and ``bias_startup`` benches loaded the line with header units, which now
+  carry nanoamperes; they load it with unit PMOS at the unit's output level.
+
+Noise estimate
+~~~~~~~~~~~~~~
+
+The row's target is now 8.5 dB, half a decibel under the limit. Two changes beyond the LNTA's
+current took the estimate there. The resistor on ``pg`` is 2 kΩ (above). The TIA line's filter
+resistor went from 1.3 kΩ to 2.6 kΩ, which filters the line's sink, its gate resistor and its diode
+about three times more at 10 MHz; in the frozen phase their common-mode noise turns differential,
+and they made 1.0 of the baseband noise factor at ss_cold. The slower filter moved start-up at
+ff_hot and 1.62 V to 1050 ns, so the TIA line's start-up pull-down now releases at 85 % of the
+line's final current instead of 40 %, which leaves the filter only a short final approach.
+
+.. list-table:: Noise estimate, -20 / 85 °C, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Commit d67d4ad (CI)
+     - Commit e0e0027
+   * - tt
+     - 7.42 / 7.70 dB
+     - 6.90 / 7.28 dB
+   * - ss_cold
+     - 8.84 / 8.90 dB
+     - 7.83 / 8.16 dB
+   * - ff_hot
+     - 6.86 / 7.29 dB
+     - 6.51 / 6.93 dB
+
+The right column is ``signoff sim`` of ``noise`` on commit e0e0027. Noise is an estimate from
+``.noise`` with the mixer frozen in one phase. Each analysis of the noise deck now runs in its own
+ngspice process, because the deck once hung at fs, 1.62 V and -20 °C, where its second analysis met
+the sequencer's Icarus run again. The bench also prints ``nf_symmetric_db``, a cross-check that
+gates nothing: the deck's own copy of ``baoweave_rx`` ties path 2's router code inputs to I- and
+inverts path 2's input, so each TIA half sees one path and the header line's common-mode noise no
+longer turns differential. Its RF-side factor stays the in-phase one, because an inverted path 2
+would cancel the noise that both arrays share. At tt on commit d67d4ad it read 6.02 / 6.38 dB
+against 7.42 / 7.70 dB for the row's figure.
+
+LO power
+~~~~~~~~
+
+The LO drew 6.6 mA at tt to drive 0.43 pF a phase of line and 150 µm of switch gate. Three changes
+brought it to 4.41 mA (``signoff sim`` of ``lo_phases`` on commit 1be654f, into the extracted load):
+
+- The mixer switches are 3 µm wide, 0.5 kΩ against the unit's 5 kΩ source, 90 µm of gate a phase.
+- Each array's LO tracks carry 126 to 129 fF instead of 187 to 190 fF (extraction of commit
+  6e11c6b). The layout section below says how.
+- The LO generator has two gating NANDs a phase, one for each driver gate. The pull-up NAND falls
+  through a weak stack, so the driver PMOS turns on late and off early, and the driver draws little
+  crowbar current. Its sizes were set against the extracted line (315 fF a phase with the wiring
+  estimate) after a first cut for 280 fF drew 4.63 mA there.
+
+``lo_nonoverlap`` now measures the gaps where the switches start to conduct. The bench builds the
+summing-node level from a ``park_bias`` copy with its bias generator, stacks a diode-connected 3 µm
+switch fed 0.1 µA a square on a second copy, and measures widths and gaps at that level: 1.13 V at
+tt, 1.28 V at ss_cold and 0.96 V at ff_hot. The sizes trade the ff_hot gap against the ss_cold
+width, about 2 ps of width for each picosecond of gap, on scratch copies into 315 fF a line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO generator
+     - tt current
+     - Smallest gap, ff_hot
+     - Widths, ss_cold
+   * - first cut for 280 fF
+     - 4.63 mA
+     - 5.1 ps
+     - 178 to 183 ps
+   * - all devices at 0.85
+     - 4.32 mA
+     - 0.0 ps
+     - 160 to 165 ps
+   * - clock and gating stages at 0.8
+     - 4.43 mA
+     - 3.6 ps
+     - 170 to 175 ps
+   * - the same, pull-up stack at 0.64
+     - 4.38 mA
+     - 19.1 ps
+     - 137 to 143 ps
+   * - the same, pull-up stack at 0.72 (kept)
+     - 4.41 mA
+     - 9.9 ps
+     - 156 to 161 ps
+
+The kept sizes give the ss_cold widths of the old LO (153 to 160 ps at the same level) with a gap of
+9.9 ps at ff_hot and 1.98 V. At 0.80 V, the level an earlier review used at ff_hot, that gap is
+about 2 ps by the edges' slope.
+
+The redrawn array
+~~~~~~~~~~~~~~~~~
+
+``layout/slice_array.py`` draws the new unit and tracks. Each choice keeps a matching:
+
+- The LO tracks are 0.14 µm wide and 0.8 µm apart, between a vss shield below and the vss rail
+  above, with no shield of their own. Every LO track has two neighbours at the same distance, an
+  LO track or a grounded one, so the four phases carry 126, 128, 128 and 126 fF. A phase that
+  switches next to its neighbour in time also sits next to it on the die, which the extraction's
+  coupling (29 to 30 fF between adjacent phases) includes.
+- The LO and ``pg`` tracks stop just past their last via in the last real column, equal in length
+  for all four phases. The right dummy column keeps every shape of a unit but carries none of them.
+- The 3 µm switches keep their drain contacts where the 5 µm switches had theirs, so every stub and
+  via of a unit is unchanged, and every unit is drawn the same.
+- Each unit's PMOS gate leaves through a stub of the same length to the ``pg`` track, beside the
+  input track. The coupling and filter capacitors and the two resistors sit at the left, above the
+  input capacitor.
+
+The first drawing failed KLayout's off-grid check (x.1b) on the resistors' vias, which were placed
+at the pad centres of the kit's cells; they are now snapped to the 5 nm grid. The array covers
+84,048 µm² against 74,836 µm² before, for the coupling capacitor. Path 2's loads and the segment
+lines' hold capacitors were taken again from the new extraction (``make p2-loads``), and the
+picture was redrawn; ``tests/test_generated.py`` now compares the hash of the layout script stamped
+in the picture with the script, so a stale picture fails ``make test``.
+
+Power
+~~~~~
+
+.. list-table:: Supply current by block at tt, mA (block benches, 1.62 / 1.8 / 1.98 V)
+   :header-rows: 1
+
+   * - Block
+     - Commit d67d4ad
+     - Commit e0e0027
+   * - LNTA, both arrays
+     - 7.34 / 8.51 / 9.11
+     - 8.27 / 8.59 / 8.89
+   * - TIA, I and Q
+     - 5.81 / 6.18 / 6.52
+     - 5.81 / 6.18 / 6.52
+   * - LO generator
+     - 5.80 / 6.61 / 7.38
+     - 3.85 / 4.41 / 4.93
+   * - bias generator
+     - 0.25 / 0.26 / 0.27
+     - 0.52 / 0.54 / 0.56
+
+The LNTA figures are twice ``lnta``'s array current (at 27 °C, given with ``--at temp=27``), the
+TIA figures twice ``tia_zin``'s, the LO ``lo_phases`` and the bias generator ``bias``, each by
+``signoff sim`` at tt with ``--at vdd=1.62,1.98``; the old column ran on a scratch checkout of
+commit d67d4ad. The LNTA current now moves by 3.6 % from 1.62 V to 1.98 V against 24 % under the
+header. The bias
+generator draws 0.3 mA more for the LNTA line's amplifier. ``gain`` at tt put the receiver at
+36.37 mW (``signoff sim`` on commit e0e0027), under the project's 37 mW row.

@@ -13,10 +13,10 @@ and current summing at the TIA input" (Section III), scaled down to two elements
 ```
  rf1 ─ rf_esd ─ slice_array (drawn)  ─segments 1,2,4,8─► rx_path (4 quadrant routers) ──┐
  rf2 ─ rf_esd ─ slice_array_p2        ─segments 1,2,4,8─► rx_path (4 quadrant routers) ──┤
-                  ▲ vddv header ◄── bias_gen ──► TIA headers, park_bias                  │
+                  ▲ LNTA PMOS line ◄── bias_gen ──► TIA headers, park_bias               │
  clk_i, clk_q ──► lo_gen ──lo0..lo3 (25 %)──► both arrays                 ip qp in qn ◄──┘
  p1_*, p2_*, walk, strobe, resetn ──► walk_sequencer ──codes──► both rx_path
- rsel, csel ────────────────────────────────── walk ──► tia (I), tia (Q) ──► out_ip out_in out_qp out_qn
+ rsel, csel, walk (buffered) ─────────────────────────► tia (I), tia (Q) ──► out_ip out_in out_qp out_qn
 ```
 
 ## Ports of `baoweave_rx`
@@ -92,8 +92,10 @@ The notch with four fixed-seed mismatch samples on the extracted array (`make no
 The slice array of path 1 is drawn by `layout/slice_array.py` (klayout.db, with device cells from
 the kit's Magic generators) and checked by `signoff/slice_array.toml`: KLayout and Magic DRC, netgen
 LVS, capacitance extraction and the LNTA step on the extracted array. The 15 units sit in a 3 × 5
-common-centroid grid inside a ring of dummy slices, the 1-unit segment in the centre. The array
-covers 74,836 µm². Path 2 keeps the schematic, with loads taken from path 1's extraction.
+common-centroid grid inside a ring of dummy slices, the 1-unit segment in the centre. The LO
+tracks carry 126 to 129 fF each, and the PMOS gate coupling and bias network sit beside the input
+capacitor. The array covers 84,048 µm² (`signoff run` of `signoff/slice_array.toml`). Path 2 keeps
+the schematic, with loads taken from path 1's extraction.
 
 ![slice array of path 1](doc/slice_array_layout.png)
 
