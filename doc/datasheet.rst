@@ -283,6 +283,31 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - ≤ 1
      - model
 
+Supply power with the LO running and both paths in phase, from ``make power-table`` on commit
+0397227 (``doc/records/power.txt``, a 30 ns receiver transient averaged over ten LO periods, path 1
+extracted). At tt and 1.8 V it agrees with the gain bench within 0.01 mW. The locked row bounds tt
+at 1.8 V only; holding 40 mW at 1.98 V as well remains a goal.
+
+.. list-table:: Supply power (mW)
+   :header-rows: 1
+
+   * - Corner
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - tt, 27 °C
+     - 30.6
+     - 36.4
+     - 42.5
+   * - ss, -20 °C, R and C low
+     - 30.6
+     - 36.9
+     - 43.4
+   * - ff, 85 °C, R and C high
+     - 31.4
+     - 37.2
+     - 43.2
+
 The noise figure is an estimate from ``.noise`` with the mixer frozen in one phase, scaled by the
 folding factor of a 25 % four-phase mixer (π²/8 on the RF-side terms, with the baseband terms
 referred through the mixer's conversion of √2/π), because ngspice has no periodic noise analysis.

@@ -504,8 +504,31 @@ run of commit effe302 then took 4,564 s. The clean-clone run of commit e929fcd (
 69e8bc8) took 2,794 s (47 minutes) on 8 cores with nothing else running, 2,722 s of it in the receiver's
 benches: over the 30 minutes aimed at, within CI's 120-minute limit. The clean-clone run of commit da1a973,
 which added a test and comments, took 2,823 s with the same figures.
-The walk bench is to become one sequenced run a corner,
-which is the largest saving in sight, and the dummy slices already carry no transistors.
+The walk bench has since become one sequenced run a corner.
+
+CI takes about 450 to 490 CPU minutes, and ``.ci/run`` now prints its own and its children's CPU
+time beside the wall time. On a machine with 4 cores that would pass CI's 120-minute limit, so the
+aim is 300 CPU minutes. The receiver's benches were measured at tt with ``/usr/bin/time`` on
+``signoff sim``, path 1 extracted, on a loaded machine: ``walk`` 57.6 CPU minutes, ``notch`` 38.8,
+``psrr`` 30.0 for its two runs (11 bench runs in CI with the mismatch samples), ``gain`` 18.9 and
+``model`` about 30. Four savings were tried, each against the figures it must not move:
+
+- ``gain`` over one IF period after the 80 ns of settling, in place of two: the gain, return loss
+  and power agree within 0.01 dB and 0.01 mW, and only the quadrature phase error moves, from 0.04°
+  to 0.43° against 5°. Kept, 11.2 CPU minutes a corner.
+- ``notch`` over one IF period: its residual is still settling in the first period (28.15 dB
+  against 28.9 dB in the second), so the depth read 0.39 dB low. Not kept.
+- ``walk`` with the first window at 81 ns, once the TIA's doubled current is in the operating
+  point (below): the bias lines still settle after the LO starts, and the 2, 4 and 8-unit errors
+  read 0.5 to 0.8 points higher. Not kept; the first window stays at 300 ns.
+- ``psrr`` with the ripple and the wanted tone in one run, the wanted tone at a 20 MHz IF: the gain
+  is 0.9 dB lower at 20 MHz, and the rejection read 57.8 / 65.3 dB against 61.5 / 64.0 dB. Not
+  kept.
+
+``model`` already compares its gain over one IF period. No row, corner or sample was dropped, and
+the CPU budget stays open in ``signoff/pending``. The next savings would need a notch or supply
+rejection measurement that does not wait for the bias lines to settle, which the planned TIA work
+changes anyway.
 
 The model and its gain comparison
 ---------------------------------
