@@ -12,8 +12,11 @@ VENV := build/venv
 PACKAGES := numpy==2.4.6 pytest==8.3.4 cocotb==2.1.0 matplotlib==3.11.2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # caches stay in the build, never in HOME
+# pip asks rustc for its version for its user agent, and a rustup proxy on the PATH then writes its
+# settings into HOME, so rustup's home is kept in the build as well.
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export RUSTUP_HOME := $(CURDIR)/build/rustup
 PYTHON := $(VENV)/bin/python3
 
 .PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit power-table
