@@ -360,7 +360,22 @@ Crossed corners
 specification's ranges, on a copy of the commit, and writes ``doc/records/crossed_corners.txt``.
 The crossings are ff hot at 1.62 V, ss hot at 1.98 V, sf and fs at both temperature ends and both
 supply ends, and ss and ff with resistors and capacitors at the other end. The whole receiver's
-benches (walk, notch, psrr, gain, noise) are left out; each block has a shorter bench in the sweep.
+transient benches (walk, notch, psrr, gain) are left out; each block has a shorter bench in the
+sweep. The noise bench, which takes a minute or two, runs at every crossing at -20 and 85 °C.
+
+On commit 0397227 (the redrawn array with the split-gate LNTA, the replica-servoed LNTA line and
+the trimmed LO) all 117 runs finished and no row was missed. The noise estimate peaked at 7.76 dB
+(ff, 85 °C, 1.98 V, resistors and capacitors low) and 7.67 dB at fs, 1.62 V, 85 °C, under the
+8.5 dB target; the symmetric cross-check read 6.35 and 6.66 dB there. The closest rows were
+start-up (971 ns at ss, -20 °C, 1.62 V with resistors and capacitors high, against 1000 ns), the
+walk-mode input impedance (36.4 Ω at fs, 85 °C, 1.62 V, against 40 Ω), the TIA step (8.6 % at ss,
+85 °C, 1.98 V) and the smallest LO gap at the switches' turn-on level (9.9 ps at ff, 85 °C,
+1.98 V). The LNTA's current at 1.62 V held 95.5 % of its 1.8 V value or more at every crossing.
+Before this the sweep had stopped before its first run, because its corners file had drifted from
+the configuration; the corners file now holds the corners alone and is joined to a copy of
+``signoff/baoweave.toml``.
+
+The earlier record follows.
 
 On commit 69e8bc8 (path 1 extracted in the receiver's start-up bench) all 104 runs finished and no
 row was missed. The closest were the walk-mode input impedance (36.4 Ω at fs, 85 °C, 1.62 V,
