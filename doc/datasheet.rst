@@ -119,9 +119,10 @@ taken with a 925 MHz tone, so the IF is 10 MHz.
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of ``signoff run`` on commit 889b950. In the
+All figures come from the clean-clone CI run of ``signoff run`` on commit a85ea93. In the
 receiver's benches path 1's slice array is the extracted layout and path 2 the schematic with the
-extraction's loads, marked "extracted" below, and the sequencer's RTL runs inside the receiver. The block benches of the TIA and the LO generator simulate schematics.
+extraction's loads, marked "extracted" below, and the sequencer's RTL runs inside the receiver. The
+block benches of the TIA and the LO generator simulate schematics.
 Typical is the tt corner, and min and max are taken over the three corners.
 
 .. list-table::
@@ -137,107 +138,121 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - Source
    * - Notch depth (dB)
      - 45° tone, notch pair against both paths in phase
-     - 26.8
-     - 28.5
-     - 49.1
+     - 29.2
+     - 31.7
+     - 35.5
      - ≥ 20
      - extracted
    * - Conversion gain (dB)
      - 50 Ω source to differential I, both paths in phase, top TIA setting
-     - 37.3
-     - 43.4
-     - 43.4
+     - 35.3
+     - 42.6
+     - 43.0
      - ≥ 26
      - extracted
    * - Supply rejection at 10 MHz (dB)
      - differential, referred to the conversion gain
-     - 56.1
-     - 61.6
-     - 61.6
+     - 49.4
+     - 62.5
+     - 62.5
      - ≥ 40
      - extracted
    * - Supply rejection with mismatch (dB)
      - 4 fixed-seed samples each at ss_cold and ff_hot
-     - 42.7
-     -
-     - 70.1
+     - 38.7
+     - 
+     - 63.2
      - ≥ 40
      - extracted
    * - Slice-walk error, 2-unit segment (%)
      - against twice the 1-unit segment
-     - 0.5
-     - 0.5
-     - 2.4
+     - 0.0
+     - 1.0
+     - 1.5
      - ≤ 10
      - extracted
    * - Slice-walk error, 4-unit segment (%)
      - against four times the 1-unit segment
-     - 1.7
-     - 1.7
-     - 4.3
+     - 0.4
+     - 2.0
+     - 2.8
      - ≤ 10
      - extracted
    * - Slice-walk error, 8-unit segment (%)
      - against eight times the 1-unit segment
-     - 2.7
-     - 4.5
-     - 6.7
+     - 1.2
+     - 3.8
+     - 5.3
      - ≤ 10
      - extracted
    * - Noise figure, estimate (dB)
      - DSB, both paths in phase, at -20 and 85 °C
-     - 6.85
-     - 7.42 to 7.70
-     - 8.90
-     - ≤ 9
+     - 6.51
+     - 6.90 to 7.28
+     - 8.16
+     - ≤ 9 (8.5 target)
      - extracted
    * - Supply power (mW)
-     - LO running, tt only
-     -
-     - 39.3
-     -
-     - ≤ 40
+     - LO running, tt only, 1.8 V
+     - 
+     - 36.4
+     - 
+     - ≤ 40 (37 own)
+     - extracted
+   * - LO generator current (mA)
+     - into the extracted LO lines, tt, 1.8 V
+     - 
+     - 4.41
+     - 
+     - ≤ 4.5 (own)
+     - schematic
+   * - LNTA current at 1.62 V (%)
+     - against 1.8 V, same corner, at -20 and 85 °C
+     - 95.6
+     - 95.7 to 96.4
+     - 96.6
+     - ≥ 90 (own)
      - extracted
    * - Start-up (ns)
      - bias, LNTA and TIA settled after a supply ramp, clocks held
-     - 612
-     - 721
-     - 860
+     - 679
+     - 724
+     - 900
      - ≤ 1000
      - extracted
    * - Start-up at 1.62 V (ns)
      - ff_hot only
-     -
-     -
-     - 905
+     - 
+     - 
+     - 
      - ≤ 1000
      - extracted
    * - Input return loss, in phase (dB)
      - 925 MHz, both paths at the corner code
-     - 9.6
-     - 13.0
-     - 17.6
+     - 11.5
+     - 14.3
+     - 14.3
      - ≥ 10
      - extracted
    * - Input return loss, notch codes (dB)
      - 925 MHz, notch pair
-     - 6.2
-     - 9.3
-     - 15.8
+     - 7.9
+     - 11.5
+     - 13.7
      - ≥ 10
      - extracted
    * - Quadrature phase error (°)
      - Q against I at the corner code
-     - 0.04
-     - 0.04
-     - 0.19
+     - 0.06
+     - 0.06
+     - 0.17
      - ≤ 5
      - extracted
    * - Quadrature gain error (dB)
      - Q against I at the corner code
-     - 0.03
-     - 0.10
-     - 0.10
+     - 0.00
+     - 0.29
+     - 0.29
      - ≤ 0.5
      - extracted
    * - TIA step overshoot (%)
@@ -255,10 +270,10 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - ≤ 15
      - extracted
    * - Smallest LO phase gap (ps)
-     - at vdd/2 into 430 fF a line, at 1.62 and 1.98 V
-     - 14.7
-     - 14.7 to 23.9
-     - 31.3
+     - at the switches' turn-on level into 315 fF a line, at 1.62 and 1.98 V
+     - 9.9
+     - 24.5 to 72.6
+     - 112.6
      - ≥ 0
      - schematic
    * - TIA input impedance in walk mode (Ω)
@@ -270,16 +285,16 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - schematic
    * - In-notch B1dB (dBm)
      - blocker desensitising the wanted signal by 1 dB, from the model
-     - -14.1
-     - -12.8
-     - -12.2
+     - -11.4
+     - -9.5
+     - -8.4
      - ≥ -25 (stretch)
      - model
    * - Model against transistors, conversion gain (dB)
      - both paths in phase, top TIA setting
-     - 0.06
-     - 0.45
-     - 0.45
+     - 0.11
+     - 0.26
+     - 0.26
      - ≤ 1
      - model
 
@@ -314,12 +329,14 @@ referred through the mixer's conversion of √2/π), because ngspice has no peri
 The model's noise equation (``baoweave_model.noise``) combines the two sides. Its
 worst case is ss_cold at 85 °C, and the typical column gives tt at both temperature ends.
 
-Two rows are not met. The input return loss with both paths in phase is 9.6 dB at ff_hot against
-10 dB (13.0 and 17.6 dB at tt and ss_cold). Under the notch codes it is 6.2 dB at ff_hot and
-9.3 dB at tt, and 15.8 dB at ss_cold. The hold capacitors on the segment lines, which the 8-unit
-walk row needs, lower the mixer-side load and so raise the LNTA input impedance. The design notes
-("Input match under the notch codes" and "Slice walk on the extracted array") record the attempts.
-Both rows stand open in the sign-off.
+Two rows are not met. With mismatch, two of the four fixed-seed samples at ss_cold give 39.3 and
+38.7 dB of supply rejection against 40 dB (49.4 dB without mismatch), because the LNTA's PMOS now
+sit on the supply without a header and their gates follow the input rather than the supply at
+10 MHz; the design notes give the cause. Under the notch codes the input return loss is 7.9 dB at ff_hot against
+10 dB (11.5 dB at tt and 13.7 dB at ss_cold), up from 6.2 dB before the split-gate LNTA. The notch
+codes quieten the summing nodes, which lowers the LNTA's mixer-side load and raises its input
+impedance. With both paths in phase the return loss now holds 10 dB at every corner. The design
+notes record the attempts, and both rows stand open in the sign-off.
 
 The model predicts the conversion gain from block runs at each corner (the paths as Norton sources
 at the summing nodes, the TIA's input impedance and transimpedance) and is compared with a receiver

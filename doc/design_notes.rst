@@ -521,8 +521,9 @@ benches: over the 30 minutes aimed at, within CI's 120-minute limit. The clean-c
 which added a test and comments, took 2,823 s with the same figures.
 The walk bench has since become one sequenced run a corner.
 
-CI takes about 450 to 490 CPU minutes, and ``.ci/run`` now prints its own and its children's CPU
-time beside the wall time. On a machine with 4 cores that would pass CI's 120-minute limit, so the
+CI takes more than the 300 CPU minutes aimed at: the clean-clone run of commit a85ea93 printed
+663.8 CPU minutes and 7,217 s on 8 cores, with a crossed-corner sweep beside it for its first
+50 minutes. ``.ci/run`` now prints its own and its children's CPU time beside the wall time. On a machine with 4 cores that would pass CI's 120-minute limit, so the
 aim is 300 CPU minutes. The receiver's benches were measured at tt with ``/usr/bin/time`` on
 ``signoff sim``, path 1 extracted, on a loaded machine: ``walk`` 57.6 CPU minutes, ``notch`` 38.8,
 ``psrr`` 30.0 for its two runs (11 bench runs in CI with the mismatch samples), ``gain`` 18.9 and
@@ -959,6 +960,20 @@ at the pad centres of the kit's cells; they are now snapped to the 5 nm grid. Th
 lines' hold capacitors were taken again from the new extraction (``make p2-loads``), and the
 picture was redrawn; ``tests/test_generated.py`` now compares the hash of the layout script stamped
 in the picture with the script, so a stale picture fails ``make test``.
+
+Supply rejection, missed with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit a85ea93 read the supply rejection at 62.5 dB at tt, 61.9 dB at
+ff_hot and 49.4 dB at ss_cold without mismatch (58 dB at ss_cold before), and two of the four
+mismatch samples at ss_cold missed the 40 dB row: 39.3 and 38.7 dB. The ff_hot samples held
+(53.9 dB worst). The header used to stand between the supply and the inverters as a current
+source. Now each unit PMOS has its source on vdd, and at 10 MHz its gate follows the input through
+the 15 pF coupling capacitor (1.1 kΩ at 10 MHz) more than the supply through 2 kΩ and the 1.8 pF
+filter capacitor, so supply ripple reaches every unit's current, and mismatch turns it
+differential. The gate network would have to follow vdd at 10 MHz while it stays a high impedance
+at 925 MHz, where the 2 kΩ resistor sets its noise. That was not attempted in this work, and the
+row stands in ``signoff/pending`` with its figure.
 
 Power
 ~~~~~

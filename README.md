@@ -41,51 +41,56 @@ the curves that `make plots` draws.
 
 Path 1's slice array is simulated as extracted from its layout in every receiver bench, and path 2
 as its schematic with the loads of that extraction. The sequencer's RTL runs inside every receiver
-bench through d_cosim. The figures come from the clean-clone CI run of commit 889b950 (`.ci/run`
-with an empty HOME, 3,471 s on 8 cores, exit 0), and the run of commit e74a67f, which added the
-model's noise equation, repeated every figure in 3,481 s: `SIGNOFF OPEN` for the receiver with only the two
-listed return-loss rows open, `SIGNOFF PASS` for the drawn array, and all four planted faults
-caught. The noise figure is an estimate from `.noise` with the mixer frozen in one phase.
+bench through d_cosim. The figures come from the clean-clone CI run of commit a85ea93 (`.ci/run`
+with an empty HOME on 8 cores, beside a crossed-corner sweep for its first 50 minutes). Its
+receiver sign-off ended `SIGNOFF FAIL` on one locked row, `supply_rejection_mismatch`, which this
+change regressed at ss_cold and which is now listed in `signoff/pending`, and on the listed
+notch-state match. The drawn array passed DRC, LVS, extraction and its step row, and all four
+planted faults were caught. The noise figure is an estimate from `.noise` with the mixer frozen in
+one phase.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| `notch_depth_typical` | ≥ 20 dB | 28.5 dB | tt |
-| `notch_depth` | ≥ 20 dB | 26.8 dB (ss_cold 49.1 dB) | ff_hot |
-| `conversion_gain` | ≥ 26 dB | 37.3 dB | ss_cold |
-| `supply_rejection` | ≥ 40 dB | 56.1 dB | ff_hot |
-| `supply_rejection_mismatch` | ≥ 40 dB | 42.7 dB | ss_cold, sample 2 of 4 |
-| `slice_walk_2` | ≤ 10 % | 2.4 % | ff_hot |
-| `slice_walk_4` | ≤ 10 % | 4.3 % | ff_hot |
-| `slice_walk_8` | ≤ 10 % | 6.7 % (tt 4.5 %) | ff_hot |
-| `noise_figure` (estimate) | ≤ 9 dB | 8.90 dB | ss_cold, 85 °C |
-| `power` | ≤ 40 mW | 39.3 mW | tt |
-| `model_gain_agreement` | ≤ 1 dB | 0.45 dB (model 43.0, transistors 43.5 dB) | tt |
-| `in_notch_b1db` (stretch, model) | ≥ -25 dBm | -14.1 dBm | ss_cold |
+| `notch_depth_typical` | ≥ 20 dB | 31.7 dB | tt |
+| `notch_depth` | ≥ 20 dB | 29.2 dB (ss_cold 35.5 dB) | ff_hot |
+| `conversion_gain` | ≥ 26 dB | 35.3 dB | ss_cold |
+| `supply_rejection` | ≥ 40 dB | 49.4 dB | ss_cold |
+| `supply_rejection_mismatch` | ≥ 40 dB | 38.7 dB, missed | ss_cold, sample 4 of 4 |
+| `slice_walk_2` | ≤ 10 % | 1.5 % | ff_hot |
+| `slice_walk_4` | ≤ 10 % | 2.8 % | ff_hot |
+| `slice_walk_8` | ≤ 10 % | 5.3 % | ff_hot |
+| `noise_figure` (estimate) | ≤ 9 dB | 8.16 dB | ss_cold, 85 °C |
+| `power` | ≤ 40 mW | 36.4 mW | tt |
+| `model_gain_agreement` | ≤ 1 dB | 0.26 dB | tt |
+| `in_notch_b1db` (stretch, model) | ≥ -25 dBm | -11.4 dBm | ss_cold |
 | `tia_stability` | ≤ 15 % | 8.2 % | ss_cold |
 | `lnta_stability` | ≤ 15 % | 0 % | all |
-| `startup` | ≤ 1000 ns | 860 ns | ff_hot |
+| `startup` | ≤ 1000 ns | 900 ns | ff_hot |
 | `sequencer_bench`, `sequencer_checks` | 0 failures, ≥ 16 checks | 0 of 53 | |
 | `sequencer_reset` | 0 unknown outputs | 0 | |
 | `sequencer_setup_slack`, `_hold_slack` | ≥ 0 ns | 57.4 ns (slow), 0.33 ns (fast) | 5 % derate |
 | `sequencer_route_violations` | 0 | 0 | |
 | `array_lnta_stability` (drawn array) | ≤ 15 % | 0 % | all |
-| `input_match` (own) | ≥ 10 dB | 9.6 dB, missed | ff_hot |
-| `input_match_notch` (own) | ≥ 10 dB | 6.2 dB, missed (tt 9.3 dB, also missed) | ff_hot |
-| `quadrature_phase` (own) | ≤ 5° | 0.19° | ff_hot |
-| `quadrature_balance` (own) | ≤ 0.5 dB | 0.10 dB | tt |
-| `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 14.7 ps | tt, 1.98 V |
-| `startup_low_supply` (own) | ≤ 1000 ns | 905 ns | ff_hot, 1.62 V |
+| `input_match` (own) | ≥ 10 dB | 11.5 dB | ff_hot |
+| `input_match_notch` (own) | ≥ 10 dB | 7.9 dB, missed (tt 11.5 dB) | ff_hot |
+| `quadrature_phase` (own) | ≤ 5° | 0.17° | ss_cold |
+| `quadrature_balance` (own) | ≤ 0.5 dB | 0.29 dB | tt |
+| `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 9.9 ps at the switches' turn-on level | ff_hot, 1.98 V |
+| `lo_current` (own) | ≤ 4.5 mA | 4.41 mA | tt |
+| `power_margin` (own) | ≤ 37 mW | 36.37 mW | tt |
+| `lnta_current_low_supply` (own) | ≥ 90 % | 95.6 % | ss_cold, 85 °C |
+| `startup_low_supply` (own) | ≤ 1000 ns | 931 ns | ff_hot, 1.62 V |
 | `walk_summing_impedance`, `_supply` (own) | ≤ 40 Ω | 33.3 Ω | ff_hot, 1.62 V |
 
 Rows marked "own" are the project's, beside the specification's locked rows. The notch uses codes
 241 and 65, which the minimax search over the fitted weights chose (`make weight-fit`,
-`doc/records/weight_fit.txt`). The slice-walk rows come from one sequenced run a corner, strobed
-like a tester. Everything that is missed is listed in `signoff/pending`: the two return-loss rows,
-which miss at ff_hot, and the notch-state row also at tt. The design notes record their attempts.
-The notch with four fixed-seed mismatch samples on the extracted array (`make notch-mismatch` on
-69e8bc8, with codes 6 and 150) gave 38.0 to 44.5 dB at ss_cold and 26.5 to 27.8 dB at ff_hot
-(`doc/records/notch_mismatch.txt`). The crossed-corner sweep on 69e8bc8 missed no row
-(`doc/records/crossed_corners.txt`). Both records predate the sequencer and the new code pair.
+`doc/records/weight_fit.txt`); the fit predates the redrawn array. The slice-walk rows come from one
+sequenced run a corner, strobed like a tester. Everything that is missed is listed in
+`signoff/pending`, and the design notes record the causes and attempts. Power at every corner and
+both supply ends is in `doc/records/power.txt` (`make power-table` on 0397227: 36.4 mW at tt and
+1.8 V, 42.5 to 43.4 mW at 1.98 V). The crossed-corner sweep on 0397227 missed no row, with a worst
+noise estimate of 7.76 dB (`doc/records/crossed_corners.txt`). The notch with mismatch
+(`doc/records/notch_mismatch.txt`, on 69e8bc8) predates this change.
 
 ## The drawn slice array
 
@@ -108,15 +113,14 @@ with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout, the SK
 installs the pinned Python packages (NumPy, pytest, cocotb, Matplotlib) into a venv under `build/`
 itself, so HOME is never needed.
 
-The main job, the notch bench at the typical corner (two receiver transients, about half an hour
-of one core):
+The main job, the notch bench at the typical corner (two receiver transients, about 40 minutes of
+one core with path 1 extracted):
 
     make notch
 
-On a fresh clone with an empty HOME (commit e74a67f) it printed a notch of 28.5 dB. It took
-3,555 s there because it ran at low priority beside a CI run; alone it took 1,298 s on commit
-da1a973. It ends with a non-zero status while a row that it judges is missed, as
-`input_match_notch` is at tt (9.3 dB, listed in `signoff/pending`).
+It prints the start and end of each transient while it runs, and the figures at the end. On commit
+0397227 (`signoff sim` of `notch` at tt) it read a notch of 31.7 dB and a notch-state return loss of
+11.5 dB, so no row that it judges at tt is missed; the notch-state row misses at ff_hot only.
 
 The tests of the model, the generators and the bench measurements:
 
