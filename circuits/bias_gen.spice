@@ -25,20 +25,20 @@ XMS2 st vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XMS3 vp st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * header gate filters
-* In the frozen mixer phase a header's common-mode noise turns differential at the TIA, so each
-* line is low-pass filtered after its diode, with the capacitor to vdd so that the gates follow
+* In the frozen mixer phase a header's common-mode noise turns differential at the TIA, so the TIA
+* and park lines are low-pass filtered after their diodes, with the capacitor to vdd so that the gates follow
 * the supply. The time constant runs from 95 ns at ss_cold to 147 ns at ff_hot, set mostly by
 * the MIM corners, for 15 to 19 dB at 10 MHz.
 * Through its resistor the line current would take about 300 ns to pull a filter down from vdd at
-* power-up, so an NMOS discharges it until a sense copy of a header unit outruns a pull-down from
-* vn, and then sits with 0 V on its gate.
+* power-up, so an NMOS discharges it until a sense copy of a header unit (of the replica, on the
+* LNTA line) outruns a pull-down from vn, and then sits with 0 V on its gate.
 
 * lnta line
 * A replica inverter of a quarter unit, with the unit's own ground-referenced drain, is servoed to
 * the reference current by a small amplifier, so the line copies the unit PMOS at the unit's drain
 * voltage. A diode-connected replica would hold its drain at its gate voltage, and the unit's
 * extra 0.18 V of drain voltage at 1.8 V against 1.62 V would then show up as 8 % more current.
-* 21 kohm into the tail gate against drain feedthrough
+* 21 kohm into the reference sink's gate against drain feedthrough
 * The LNTA and park lines keep 0.2 pF here. Each picofarad on vn slows the core's last approach,
 * which set the start-up time at ff_hot with 1.62 V. The LNTA line's noise reaches the outputs
 * only at RF, and the park line's reaches none.
@@ -59,7 +59,7 @@ XMA2 vbp_lnta lnta_ref lnta_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2
 * mirror load, LVT so that its diode sits near the output's level, for a small systematic offset
 XMA3 lnta_mirror lnta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMA4 vbp_lnta lnta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* tail, about 100 uA at tt, straight from vn
+* tail, 36 short devices straight from vn
 * The line carries about 50 pF with both arrays' gate capacitors, which is the loop's dominant
 * pole, and the tail current sets how fast it slews at power-up. Fed from vn itself, the tail is
 * on as soon as the core is, and its short L keeps the load on vn to 0.15 pF.

@@ -838,7 +838,8 @@ right column ``signoff sim`` of ``lnta`` with path 1 extracted. Failures on the 
 - Even with a healthy amplifier the line settled with a time constant of 400 to 500 ns at ff_hot.
   Both arrays' ``pg`` networks load it with about 80 pF, because ``in`` swings against ``pg`` as
   the current changes and multiplies the 15 pF of each coupling capacitor. The tail is now wide
-  and short, fed from the core's gate directly (0.15 pF on it), and runs at about 0.4 mA at tt.
+  and short, fed from the core's gate directly (0.15 pF on it). With the reference and the replica
+  it takes the bias generator from 0.26 mA to 0.54 mA at tt (``bias``).
 - ``pg`` then lagged the line through 5.4 kΩ and set start-up at 1104 ns at ff_hot. With 0.5 kΩ in
   both resistors it followed, but the noise breakdown of ``noise`` at ss_cold showed the resistor
   on ``pg`` at 5 % of each source's noise: through the coupling capacitor it is a shunt at the
