@@ -19,7 +19,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export RUSTUP_HOME := $(CURDIR)/build/rustup
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit power-table
+.PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit power-table psrr-split
 
 all: circuits test
 
@@ -63,6 +63,18 @@ notch-mismatch: circuits cosim layout venv
 	  $(SIGNOFF) sim $(CONFIG) notch --corner $$corner --samples 4 \
 	    --out build/signoff/notch_mismatch_$$corner >> $$record 2>&1 || status=1; \
 	done; cp $$record doc/records/notch_mismatch.txt; cat $$record; exit $$status
+
+# supply leak by domain at one corner and mismatch sample, e.g. make psrr-split CORNER=ss_cold SAMPLE=4;
+# seven receiver transients at once, appended to doc/records/psrr_split.txt
+SAMPLE ?=
+psrr-split: circuits cosim layout venv
+	mkdir -p doc/records build/psrr_split
+	record=build/psrr_split/psrr_split_$(CORNER)_$(or $(SAMPLE),nominal).txt; \
+	{ echo; echo "# written by make psrr-split on commit $$(git describe --always --dirty), $$(date -u +%F)"; \
+	  echo "# $(CORNER), mismatch sample $(or $(SAMPLE),none), 10 mV at 10 MHz on one domain at a time, path 1 extracted"; } > $$record; \
+	PSRR_SAMPLE=$(SAMPLE) $(SIGNOFF) sim $(CONFIG) psrr_split --corner $(CORNER) --samples 0 \
+	  --out build/signoff/psrr_split_$(CORNER)_$(or $(SAMPLE),nominal) >> $$record 2>&1; status=$$?; \
+	cat $$record >> doc/records/psrr_split.txt; cat $$record; exit $$status
 
 # receiver supply power at every corner and both supply ends, recorded in doc/records
 power-table: circuits cosim layout venv

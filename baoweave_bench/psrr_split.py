@@ -1,0 +1,171 @@
+"""Supply leak of each supply domain to the I and Q outputs, with 10 mV of ripple on one at a time.
+
+Each domain's leak is the differential output at 10 MHz over the ripple on that domain, in V/V
+with its phase. The domains' leaks add as phasors to the leak of the run with every domain
+rippled, which the bench prints beside their sum. PSRR_SAMPLE=N runs mismatch sample N of the
+corner, with the header that signoff writes for that sample.
+"""
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .command import BENCHES, run_deck
+from .gain import differential
+from .run import main, run_folder
+from .stimulus import F_IF, F_LO, F_RF, SETTLE
+from .tone import MeasureError, column, lo_free_tone, phase_deg, read_table, tone
+
+DOMAINS = ("lo_gate", "lo_drive", "array", "tia", "other")
+RIPPLE = "10m"
+DECK = BENCHES / "psrr_split.sp"
+DOMAIN_PARAMS = ".param ripple_lo_gate=0 ripple_lo_drive=0 ripple_array=0 ripple_tia=0 ripple_other=0"
+TONE_PARAMS = ".param vs=0 rf2_phase=0 ripple=0 ramp=0 clocks=1"
+# a domain that is not rippled must stay this quiet against the rippled one
+QUIET = 1e-3
+
+# each block of baoweave_rx onto its domain's supply net
+RECEIVER = {
+    "XBIAS vbp_lnta vbp_tia vbp_park vdd vss bias_gen":
+        "XBIAS vbp_lnta vbp_tia vbp_park vdd_array vss bias_gen",
+    "XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd vss lo_gen":
+        "XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd_lo_gate vdd_lo_drive vss lo_gen_split",
+    "+ p1s4_b0 p1s4_b1 p1s4_b2 p1s4_b3 p1s8_b0 p1s8_b1 p1s8_b2 p1s8_b3 vbp_lnta vdd vss slice_array":
+        "+ p1s4_b0 p1s4_b1 p1s4_b2 p1s4_b3 p1s8_b0 p1s8_b1 p1s8_b2 p1s8_b3 vbp_lnta vdd_array vss slice_array",
+    "+ p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3 vbp_lnta vdd vss slice_array_p2":
+        "+ p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3 vbp_lnta vdd_array vss slice_array_p2",
+    "+ r1_park0 r1_park1 r1_park2 r1_park3 vdd vss rx_path":
+        "+ r1_park0 r1_park1 r1_park2 r1_park3 vdd_other vss rx_path",
+    "+ r2_park0 r2_park1 r2_park2 r2_park3 vdd vss rx_path":
+        "+ r2_park0 r2_park1 r2_park2 r2_park3 vdd_other vss rx_path",
+    "XTI ip in out_ip out_in rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd vss tia":
+        "XTI ip in out_ip out_in rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd_tia vss tia",
+    "XTQ qp qn out_qp out_qn rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd vss tia":
+        "XTQ qp qn out_qp out_qn rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd_tia vss tia",
+    "XPARK park vbp_park vdd vss park_bias": "XPARK park vbp_park vdd_tia vss park_bias",
+    "XESD1 rf1 vdd vss rf_esd": "XESD1 rf1 vdd_other vss rf_esd",
+    "XESD2 rf2 vdd vss rf_esd": "XESD2 rf2 vdd_other vss rf_esd",
+    "XMWP1 walk_b walk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26":
+        "XMWP1 walk_b walk vdd_other vdd_other sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+    "XMWP2 walk_tia walk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94":
+        "XMWP2 walk_tia walk_b vdd_other vdd_other sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+    "* estimated wiring": "\n".join(
+        [f"VRIPPLE_{name} vdd_{name} vdd dc 0 sin(0 {{ripple_{name}}} {F_IF:g} 0 0 0)"
+         for name in DOMAINS] + ["* estimated wiring"]),
+}
+
+LO_GEN = re.compile(r"^\.subckt lo_gen ([^\n]*?)\bvdd vss\s*$(.*?)^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+DRIVER_PMOS = re.compile(r"^(XMd\d_p \S+ \S+) vdd vdd ", re.MULTILINE)
+SAMPLE_SWITCH = re.compile(r"^\.param MC_MM_SWITCH=\d+\s*$", re.MULTILINE)
+SEED = re.compile(r"^\.option seed=\d+\s*$", re.MULTILINE)
+
+
+def split_lo_gen(netlist):
+    """The netlist with a copy of lo_gen, lo_gen_split, whose final driver PMOS have a supply port
+    of their own (vdd_drive) beside the gating's vdd."""
+    match = LO_GEN.search(netlist)
+    if not match:
+        raise MeasureError("the netlist has no lo_gen subcircuit ending in 'vdd vss'")
+    body, count = DRIVER_PMOS.subn(r"\1 vdd_drive vdd_drive ", match.group(2))
+    if count != 4:
+        raise MeasureError(f"lo_gen has {count} final driver PMOS on vdd, not 4")
+    return (netlist + f"\n.subckt lo_gen_split {match.group(1)}vdd vdd_drive vss{body}.ends\n")
+
+
+def sample_header(header, sample):
+    """signoff's header of the corner, turned into that of mismatch sample `sample`."""
+    if sample < 1:
+        raise MeasureError(f"mismatch sample {sample} is not a positive number")
+    header, switches = SAMPLE_SWITCH.subn(".param MC_MM_SWITCH=1", header)
+    header, seeds = SEED.subn(f".option seed={sample}", header)
+    if switches != 1 or seeds != 1:
+        raise MeasureError("the header has no single MC_MM_SWITCH and seed line to set a sample")
+    return header
+
+
+def domain_runs():
+    """Deck replacements of each run: the wanted tone, each domain alone and every domain."""
+    def rippled(names):
+        values = " ".join(f"ripple_{name}={RIPPLE if name in names else 0}" for name in DOMAINS)
+        return {DOMAIN_PARAMS: f".param {values}"}
+
+    runs = {"signal": {TONE_PARAMS: ".param vs=2m rf2_phase=0 ripple=0 ramp=0 clocks=1"}}
+    runs |= {name: rippled((name,)) for name in DOMAINS}
+    runs["all"] = rippled(DOMAINS)
+    return runs
+
+
+def output_tone(data, plus, minus):
+    time = column(data, "time")
+    return lo_free_tone(time, differential(data, plus, minus), F_IF, SETTLE, 1, 1 / F_LO)
+
+
+def ripple_tone(data, names):
+    """The ripple phasor of the rippled domains, which must agree, with the others quiet."""
+    time = column(data, "time")
+    tones = {name: tone(time, column(data, f"v(xdut.vdd_{name})"), F_IF, SETTLE, 1)
+             for name in DOMAINS}
+    reference = tones[names[0]]
+    if not abs(reference) > 0:
+        raise MeasureError(f"no ripple on vdd_{names[0]}")
+    for name, value in tones.items():
+        expected = reference if name in names else 0
+        if abs(value - expected) > QUIET * abs(reference):
+            raise MeasureError(f"vdd_{name} carries {abs(value):.3g} V of ripple, not {abs(expected):.3g} V")
+    return reference
+
+
+def split_figures(tables):
+    """Leak of each domain and of all at once on I and Q, in V/V and degrees, and as rejection."""
+    signal = tables["signal"]
+    emf = abs(tone(column(signal, "time"), column(signal, "v(src1)"), F_RF, SETTLE, 92))
+    figures = {}
+    for channel, plus, minus in (("i", "out_ip", "out_in"), ("q", "out_qp", "out_qn")):
+        gain = abs(output_tone(signal, plus, minus)) / (emf / 2)
+        figures[f"gain_{channel}_db"] = 20 * math.log10(gain)
+        leaks = {}
+        for run in DOMAINS + ("all",):
+            names = DOMAINS if run == "all" else (run,)
+            leaks[run] = output_tone(tables[run], plus, minus) / ripple_tone(tables[run], names)
+        leaks["sum"] = sum(leaks[name] for name in DOMAINS)
+        for run, leak in leaks.items():
+            figures[f"leak_{channel}_{run}_vv"] = abs(leak)
+            figures[f"phase_{channel}_{run}_deg"] = phase_deg(leak)
+            figures[f"psrr_{channel}_{run}_db"] = 20 * math.log10(gain / abs(leak))
+    return figures
+
+
+def measure():
+    folder = run_folder()
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    split = folder / "netlist_split.spice"
+    split.write_text(split_lo_gen(Path(netlist).read_text()))
+    os.environ["SIGNOFF_NETLIST"] = str(split)
+    sample = os.environ.get("PSRR_SAMPLE")
+    if sample:
+        try:
+            number = int(sample)
+        except ValueError:
+            raise MeasureError(f"PSRR_SAMPLE={sample!r} is not a sample number") from None
+        written = folder / "header_sample.spice"
+        written.write_text(sample_header(Path(header).read_text(), number))
+        os.environ["SIGNOFF_HEADER"] = str(written)
+
+    runs = domain_runs()
+    jobs = int(os.environ.get("PSRR_SPLIT_JOBS", len(runs)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = {name: pool.submit(run_deck, folder / name, DECK, replace, RECEIVER)
+                for name, replace in runs.items()}
+        for future in done.values():
+            future.result()
+    tables = {name: read_table(folder / name / "psrr_split.dat") for name in runs}
+    return split_figures(tables) | ({"sample": int(sample)} if sample else {})
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))
