@@ -20,42 +20,49 @@ from .stimulus import F_IF, F_LO, F_RF, SETTLE
 from .tone import MeasureError, column, lo_free_tone, phase_deg, read_table, tone
 
 DOMAINS = ("lo_gate", "lo_drive", "array", "tia", "other")
-RIPPLE = "10m"
 DECK = BENCHES / "psrr_split.sp"
-DOMAIN_PARAMS = ".param ripple_lo_gate=0 ripple_lo_drive=0 ripple_array=0 ripple_tia=0 ripple_other=0"
-TONE_PARAMS = ".param vs=0 rf2_phase=0 ripple=0 ramp=0 clocks=1"
-# a domain that is not rippled must stay this quiet against the rippled one
+RUN_PARAMS = ".param vs=0 ripple=0"
+SAVED = "v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(vdd)"
+PROBE = "v(xdut.vdd_rippled)"
+RIPPLE_SOURCE = f"VRIPPLE vdd_rippled vdd dc 0 sin(0 10m {F_IF:g} 0 0 0)"
+# a supply that is not rippled must stay this quiet against the rippled one
 QUIET = 1e-3
 
-# each block of baoweave_rx onto its domain's supply net
-RECEIVER = {
-    "XBIAS vbp_lnta vbp_tia vbp_park vdd vss bias_gen":
-        "XBIAS vbp_lnta vbp_tia vbp_park vdd_array vss bias_gen",
-    "XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd vss lo_gen":
-        "XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd_lo_gate vdd_lo_drive vss lo_gen_split",
-    "+ p1s4_b0 p1s4_b1 p1s4_b2 p1s4_b3 p1s8_b0 p1s8_b1 p1s8_b2 p1s8_b3 vbp_lnta vdd vss slice_array":
-        "+ p1s4_b0 p1s4_b1 p1s4_b2 p1s4_b3 p1s8_b0 p1s8_b1 p1s8_b2 p1s8_b3 vbp_lnta vdd_array vss slice_array",
-    "+ p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3 vbp_lnta vdd vss slice_array_p2":
-        "+ p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3 vbp_lnta vdd_array vss slice_array_p2",
-    "+ r1_park0 r1_park1 r1_park2 r1_park3 vdd vss rx_path":
-        "+ r1_park0 r1_park1 r1_park2 r1_park3 vdd_other vss rx_path",
-    "+ r2_park0 r2_park1 r2_park2 r2_park3 vdd vss rx_path":
-        "+ r2_park0 r2_park1 r2_park2 r2_park3 vdd_other vss rx_path",
-    "XTI ip in out_ip out_in rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd vss tia":
-        "XTI ip in out_ip out_in rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd_tia vss tia",
-    "XTQ qp qn out_qp out_qn rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd vss tia":
-        "XTQ qp qn out_qp out_qn rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd_tia vss tia",
-    "XPARK park vbp_park vdd vss park_bias": "XPARK park vbp_park vdd_tia vss park_bias",
-    "XESD1 rf1 vdd vss rf_esd": "XESD1 rf1 vdd_other vss rf_esd",
-    "XESD2 rf2 vdd vss rf_esd": "XESD2 rf2 vdd_other vss rf_esd",
-    "XMWP1 walk_b walk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26":
-        "XMWP1 walk_b walk vdd_other vdd_other sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-    "XMWP2 walk_tia walk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94":
-        "XMWP2 walk_tia walk_b vdd_other vdd_other sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
-    "* estimated wiring": "\n".join(
-        [f"VRIPPLE_{name} vdd_{name} vdd dc 0 sin(0 {{ripple_{name}}} {F_IF:g} 0 0 0)"
-         for name in DOMAINS] + ["* estimated wiring"]),
+XLO = "XLO clk_i clk_q lo0 lo1 lo2 lo3 vdd vss lo_gen"
+XA1 = "+ p1s4_b0 p1s4_b1 p1s4_b2 p1s4_b3 p1s8_b0 p1s8_b1 p1s8_b2 p1s8_b3 vbp_lnta vdd vss slice_array"
+XA2 = "+ p2s4_b0 p2s4_b1 p2s4_b2 p2s4_b3 p2s8_b0 p2s8_b1 p2s8_b2 p2s8_b3 vbp_lnta vdd vss slice_array_p2"
+XP1 = "+ r1_park0 r1_park1 r1_park2 r1_park3 vdd vss rx_path"
+XP2 = "+ r2_park0 r2_park1 r2_park2 r2_park3 vdd vss rx_path"
+XTI = "XTI ip in out_ip out_in rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd vss tia"
+XTQ = "XTQ qp qn out_qp out_qn rsel0 rsel1 rsel2 csel0 csel1 csel2 walk_tia vbp_tia vdd vss tia"
+WALK1 = "XMWP1 walk_b walk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+WALK2 = "XMWP2 walk_tia walk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94"
+SUPPLY_LINES = {
+    "lo_gate": [XLO.replace(" vdd vss lo_gen", " vdd vdd_drive vss lo_gen_split")],
+    "lo_drive": [XLO.replace(" vdd vss lo_gen", " vdd vdd_drive vss lo_gen_split")],
+    "array": ["XBIAS vbp_lnta vbp_tia vbp_park vdd vss bias_gen", XA1, XA2],
+    "tia": [XTI, XTQ, "XPARK park vbp_park vdd vss park_bias"],
+    "other": [XP1, XP2, "XESD1 rf1 vdd vss rf_esd", "XESD2 rf2 vdd vss rf_esd", WALK1, WALK2],
 }
+
+
+def receiver_lines(domain):
+    """Lines of baoweave_rx that put one domain on the rippled supply, vdd_rippled; every run
+    takes lo_gen_split, with the drivers' supply on vdd unless they are the domain."""
+    lines = {XLO: XLO.replace(" vdd vss lo_gen", " vdd vdd vss lo_gen_split")}
+    if domain is None:
+        return lines
+    for line in SUPPLY_LINES[domain]:
+        if domain == "lo_gate":
+            lines[XLO] = XLO.replace(" vdd vss lo_gen", " vdd_rippled vdd vss lo_gen_split")
+        elif domain == "lo_drive":
+            lines[XLO] = XLO.replace(" vdd vss lo_gen", " vdd vdd_rippled vss lo_gen_split")
+        else:
+            lines[line] = line.replace(" vdd vdd ", " vdd_rippled vdd_rippled ").replace(
+                " vdd vss ", " vdd_rippled vss ")
+    lines["* estimated wiring"] = RIPPLE_SOURCE + "\n* estimated wiring"
+    return lines
+
 
 LO_GEN = re.compile(r"^\.subckt lo_gen ([^\n]*?)\bvdd vss\s*$(.*?)^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 DRIVER_PMOS = re.compile(r"^(XMd\d_p \S+ \S+) vdd vdd ", re.MULTILINE)
@@ -87,14 +94,15 @@ def sample_header(header, sample):
 
 
 def domain_runs():
-    """Deck replacements of each run: the wanted tone, each domain alone and every domain."""
-    def rippled(names):
-        values = " ".join(f"ripple_{name}={RIPPLE if name in names else 0}" for name in DOMAINS)
-        return {DOMAIN_PARAMS: f".param {values}"}
+    """Deck and receiver replacements of each run: the wanted tone, each domain alone, and the
+    whole supply rippled as in the psrr bench."""
+    def saved(names):
+        return {f"save {SAVED}": f"save {names}", f"wrdata psrr_split.dat {SAVED}": f"wrdata psrr_split.dat {names}"}
 
-    runs = {"signal": {TONE_PARAMS: ".param vs=2m rf2_phase=0 ripple=0 ramp=0 clocks=1"}}
-    runs |= {name: rippled((name,)) for name in DOMAINS}
-    runs["all"] = rippled(DOMAINS)
+    runs = {"signal": ({RUN_PARAMS: ".param vs=2m ripple=0"}, receiver_lines(None))}
+    for domain in DOMAINS:
+        runs[domain] = (saved(f"{SAVED} {PROBE}"), receiver_lines(domain))
+    runs["all"] = ({RUN_PARAMS: ".param vs=0 ripple=10m"}, receiver_lines(None))
     return runs
 
 
@@ -103,33 +111,33 @@ def output_tone(data, plus, minus):
     return lo_free_tone(time, differential(data, plus, minus), F_IF, SETTLE, 1, 1 / F_LO)
 
 
-def ripple_tone(data, names):
-    """The ripple phasor of the rippled domains, which must agree, with the others quiet."""
+def ripple_tone(data, domain):
+    """The ripple phasor of the run, on vdd_rippled for a domain and on vdd for the whole supply.
+    In a domain's run vdd must stay quiet."""
     time = column(data, "time")
-    tones = {name: tone(time, column(data, f"v(xdut.vdd_{name})"), F_IF, SETTLE, 1)
-             for name in DOMAINS}
-    reference = tones[names[0]]
-    if not abs(reference) > 0:
-        raise MeasureError(f"no ripple on vdd_{names[0]}")
-    for name, value in tones.items():
-        expected = reference if name in names else 0
-        if abs(value - expected) > QUIET * abs(reference):
-            raise MeasureError(f"vdd_{name} carries {abs(value):.3g} V of ripple, not {abs(expected):.3g} V")
-    return reference
+    supply = tone(time, column(data, "v(vdd)"), F_IF, SETTLE, 1)
+    if domain == "all":
+        rippled = supply
+    else:
+        rippled = tone(time, column(data, PROBE), F_IF, SETTLE, 1) - supply
+        if abs(supply) > QUIET * abs(rippled):
+            raise MeasureError(f"vdd carries {abs(supply):.3g} V of ripple in the run of {domain}")
+    if not abs(rippled) > 1e-4:
+        raise MeasureError(f"the run of {domain} has no ripple ({abs(rippled):.3g} V)")
+    return rippled
 
 
 def split_figures(tables):
-    """Leak of each domain and of all at once on I and Q, in V/V and degrees, and as rejection."""
+    """Leak of each domain and of the whole supply on I and Q, in V/V and degrees, and as
+    rejection referred to the gain."""
     signal = tables["signal"]
     emf = abs(tone(column(signal, "time"), column(signal, "v(src1)"), F_RF, SETTLE, 92))
     figures = {}
     for channel, plus, minus in (("i", "out_ip", "out_in"), ("q", "out_qp", "out_qn")):
         gain = abs(output_tone(signal, plus, minus)) / (emf / 2)
         figures[f"gain_{channel}_db"] = 20 * math.log10(gain)
-        leaks = {}
-        for run in DOMAINS + ("all",):
-            names = DOMAINS if run == "all" else (run,)
-            leaks[run] = output_tone(tables[run], plus, minus) / ripple_tone(tables[run], names)
+        leaks = {run: output_tone(tables[run], plus, minus) / ripple_tone(tables[run], run)
+                 for run in DOMAINS + ("all",)}
         leaks["sum"] = sum(leaks[name] for name in DOMAINS)
         for run, leak in leaks.items():
             figures[f"leak_{channel}_{run}_vv"] = abs(leak)
@@ -159,8 +167,8 @@ def measure():
     runs = domain_runs()
     jobs = int(os.environ.get("PSRR_SPLIT_JOBS", len(runs)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = {name: pool.submit(run_deck, folder / name, DECK, replace, RECEIVER)
-                for name, replace in runs.items()}
+        done = {name: pool.submit(run_deck, folder / name, DECK, replace, receiver)
+                for name, (replace, receiver) in runs.items()}
         for future in done.values():
             future.result()
     tables = {name: read_table(folder / name / "psrr_split.dat") for name in runs}
