@@ -34,6 +34,7 @@ XH2 lnta_out2 lnta2 src2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=
 
 .control
 set num_threads=1
+option klu
 save i(Vib) i(Vsl) i(Vst) i(Vsp) i(Vsr) v(drain_ramp) v(vdd) i(Vs2)
 tran 0.1n 2.7u
 

@@ -16,6 +16,7 @@ XHP drain vbp_park vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 
 
 .control
 set num_threads=1
+option klu
 save i(Vsl) xbias.st
 tran 1n 3u
 

@@ -12,6 +12,7 @@ Baoweave conversion gain and power, both paths in phase at the corner code, top 
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2) v(vdd) i(vdd)

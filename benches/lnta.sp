@@ -23,6 +23,7 @@ VIDLE idle 0 0.5
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(src) v(xa.in) i(vdda) i(vdd) i(vb1) i(vb2) i(vb4) i(vb8)

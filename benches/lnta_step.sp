@@ -30,6 +30,7 @@ CLQN out_qn 0 0.5p
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(xa.xu1.out)

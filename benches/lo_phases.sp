@@ -41,6 +41,7 @@ cw3 lo3 0 {line}
 
 .control
 set num_threads=1
+option klu
 save v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) v(turn_on) v(sum) i(vsup)
 tran 1p 7.2n 0 2p
 

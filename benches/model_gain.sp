@@ -8,6 +8,7 @@ Baoweave conversion gain for the model comparison, one IF period after settling
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(src2)

@@ -28,6 +28,7 @@ VIDLE idle 0 0.5
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(src) v(probe) i(vout)

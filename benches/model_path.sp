@@ -67,6 +67,7 @@ CWRF2 rf2 0 150f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(rf1) v(rf2) v(src1) v(src2) i(vip1) i(vin1) i(vip2) i(vin2)

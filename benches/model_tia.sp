@@ -24,6 +24,7 @@ Cln outn 0 0.5p
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(sp) v(bp) v(sn) v(bn)

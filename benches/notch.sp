@@ -13,6 +13,7 @@ Baoweave notch depth, 45 degree tone, the model's code pair against both paths a
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2)

@@ -8,6 +8,7 @@ Baoweave supply power with the LO running, both paths in phase at the corner cod
 
 .control
 set num_threads=1
+option klu
 save v(vdd) i(vdd)
 tran 50p 30n
 let supply_power = -v(vdd)*i(vdd)

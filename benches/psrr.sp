@@ -10,6 +10,7 @@ Baoweave differential supply rejection at 10 MHz, corner code, top TIA setting
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(vdd)

@@ -8,6 +8,7 @@ Baoweave start-up, supply ramp from zero in 200 ns with the clocks held low
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(xdut.vbp_lnta) v(xdut.vbp_tia) v(xdut.xa1.pg) v(xdut.xa2.pg) v(xdut.xa1.in) v(xdut.ip) v(xdut.park) v(out_ip) v(out_qn)

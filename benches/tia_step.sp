@@ -34,6 +34,7 @@ Cln outn 0 0.5p
 
 .control
 set num_threads=1
+option klu
 save outp outn
 let worst = 0
 

@@ -37,6 +37,7 @@ Cln outn 0 0.5p
 
 .control
 set num_threads=1
+option klu
 save inp inn outp outn park vsp#branch vsk#branch vtia#branch vpark#branch
 
 * rsel 7 on the pins in both runs, so the walk run sees the forced code 0

@@ -25,6 +25,7 @@ Baoweave slice walk, path 1's segments 1, 2, 4 and 8 in I+ stepped by the sequen
 
 .control
 set num_threads=1
+option klu
 * Keep trtol at 7, which ngspice would cut to 1 for a netlist with XSPICE devices.
 set xtrtol=7
 set wr_singlescale

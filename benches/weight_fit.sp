@@ -13,6 +13,7 @@ Baoweave weight fit, one code set: path 1 at a 10 MHz IF and path 2 at 20 MHz, o
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn)
