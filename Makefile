@@ -65,14 +65,15 @@ notch-mismatch: circuits cosim layout venv
 	done; cp $$record doc/records/notch_mismatch.txt; cat $$record; exit $$status
 
 # supply leak by domain at one corner and mismatch sample, e.g. make psrr-split CORNER=ss_cold SAMPLE=4;
-# seven receiver transients at once, appended to doc/records/psrr_split.txt
+# seven receiver transients at once (DOMAINS=lo_gate,lo_drive runs a few), appended to doc/records/psrr_split.txt
 SAMPLE ?=
+DOMAINS ?=
 psrr-split: circuits cosim layout venv
 	mkdir -p doc/records build/psrr_split
 	record=build/psrr_split/psrr_split_$(CORNER)_$(or $(SAMPLE),nominal).txt; \
 	{ echo; echo "# written by make psrr-split on commit $$(git describe --always --dirty), $$(date -u +%F)"; \
 	  echo "# $(CORNER), mismatch sample $(or $(SAMPLE),none), 10 mV at 10 MHz on one domain at a time, path 1 extracted"; } > $$record; \
-	PSRR_SAMPLE=$(SAMPLE) $(SIGNOFF) sim $(CONFIG) psrr_split --corner $(CORNER) --samples 0 \
+	PSRR_SAMPLE=$(SAMPLE) PSRR_SPLIT_DOMAINS=$(DOMAINS) $(SIGNOFF) sim $(CONFIG) psrr_split --corner $(CORNER) --samples 0 \
 	  --out build/signoff/psrr_split_$(CORNER)_$(or $(SAMPLE),nominal) >> $$record 2>&1; status=$$?; \
 	cat $$record >> doc/records/psrr_split.txt; cat $$record; exit $$status
 

@@ -3,7 +3,8 @@
 Each domain's leak is the differential output at 10 MHz over the ripple on that domain, in V/V
 with its phase. The domains' leaks add as phasors to the leak of the run with every domain
 rippled, which the bench prints beside their sum. PSRR_SAMPLE=N runs mismatch sample N of the
-corner, with the header that signoff writes for that sample.
+corner, with the header that signoff writes for that sample, and PSRR_SPLIT_DOMAINS a few domains
+alone.
 """
 
 import math
@@ -93,16 +94,17 @@ def sample_header(header, sample):
     return header
 
 
-def domain_runs():
-    """Deck and receiver replacements of each run: the wanted tone, each domain alone, and the
-    whole supply rippled as in the psrr bench."""
+def domain_runs(domains=DOMAINS):
+    """Deck and receiver replacements of each run: the wanted tone, each domain alone, and, when
+    every domain is run, the whole supply rippled as in the psrr bench."""
     def saved(names):
         return {f"save {SAVED}": f"save {names}", f"wrdata psrr_split.dat {SAVED}": f"wrdata psrr_split.dat {names}"}
 
     runs = {"signal": ({RUN_PARAMS: ".param vs=2m ripple=0"}, receiver_lines(None))}
-    for domain in DOMAINS:
+    for domain in domains:
         runs[domain] = (saved(f"{SAVED} {PROBE}"), receiver_lines(domain))
-    runs["all"] = ({RUN_PARAMS: ".param vs=0 ripple=10m"}, receiver_lines(None))
+    if set(domains) == set(DOMAINS):
+        runs["all"] = ({RUN_PARAMS: ".param vs=0 ripple=10m"}, receiver_lines(None))
     return runs
 
 
@@ -128,17 +130,19 @@ def ripple_tone(data, domain):
 
 
 def split_figures(tables):
-    """Leak of each domain and of the whole supply on I and Q, in V/V and degrees, and as
-    rejection referred to the gain."""
+    """Leak of each domain run and of the whole supply on I and Q, in V/V and degrees, and as
+    rejection referred to the gain. The sum and the whole supply need every domain."""
     signal = tables["signal"]
     emf = abs(tone(column(signal, "time"), column(signal, "v(src1)"), F_RF, SETTLE, 92))
     figures = {}
     for channel, plus, minus in (("i", "out_ip", "out_in"), ("q", "out_qp", "out_qn")):
         gain = abs(output_tone(signal, plus, minus)) / (emf / 2)
         figures[f"gain_{channel}_db"] = 20 * math.log10(gain)
+        runs = [name for name in DOMAINS + ("all",) if name in tables]
         leaks = {run: output_tone(tables[run], plus, minus) / ripple_tone(tables[run], run)
-                 for run in DOMAINS + ("all",)}
-        leaks["sum"] = sum(leaks[name] for name in DOMAINS)
+                 for run in runs}
+        if "all" in leaks:
+            leaks["sum"] = sum(leaks[name] for name in DOMAINS)
         for run, leak in leaks.items():
             figures[f"leak_{channel}_{run}_vv"] = abs(leak)
             figures[f"phase_{channel}_{run}_deg"] = phase_deg(leak)
@@ -164,7 +168,12 @@ def measure():
         written.write_text(sample_header(Path(header).read_text(), number))
         os.environ["SIGNOFF_HEADER"] = str(written)
 
-    runs = domain_runs()
+    domains = (os.environ.get("PSRR_SPLIT_DOMAINS") or ",".join(DOMAINS)).split(",")
+    unknown = [name for name in domains if name not in DOMAINS]
+    if unknown or not domains:
+        raise MeasureError(f"PSRR_SPLIT_DOMAINS names {', '.join(unknown) or 'nothing'}; "
+                           f"the domains are {', '.join(DOMAINS)}")
+    runs = domain_runs(domains)
     jobs = int(os.environ.get("PSRR_SPLIT_JOBS", len(runs)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = {name: pool.submit(run_deck, folder / name, DECK, replace, receiver)
