@@ -74,7 +74,9 @@ psrr-split: circuits cosim layout venv
 	{ echo; echo "# written by make psrr-split on commit $$(git describe --always --dirty), $$(date -u +%F)"; \
 	  echo "# $(CORNER), mismatch sample $(or $(SAMPLE),none), 10 mV at 10 MHz on one domain at a time, path 1 extracted"; } > $$record; \
 	PSRR_SAMPLE=$(SAMPLE) PSRR_SPLIT_DOMAINS=$(DOMAINS) $(SIGNOFF) sim $(CONFIG) psrr_split --corner $(CORNER) --samples 0 \
-	  --out build/signoff/psrr_split_$(CORNER)_$(or $(SAMPLE),nominal) >> $$record 2>&1; status=$$?; \
+	  --out build/signoff/psrr_split_$(CORNER)_$(or $(SAMPLE),nominal) > $$record.log 2>&1; status=$$?; \
+	table=build/signoff/psrr_split_$(CORNER)_$(or $(SAMPLE),nominal)/spec/psrr_split/$(CORNER)/split_table.txt; \
+	if [ $$status = 0 ] && [ -f $$table ]; then cat $$table >> $$record; else cat $$record.log >> $$record; status=1; fi; \
 	cat $$record >> doc/records/psrr_split.txt; cat $$record; exit $$status
 
 # receiver supply power at every corner and both supply ends, recorded in doc/records

@@ -150,6 +150,21 @@ def split_figures(tables):
     return figures
 
 
+def table_text(figures):
+    """The leaks as a table, a row a run, for the record."""
+    lines = [f"gain I {figures['gain_i_db']:.2f} dB, Q {figures['gain_q_db']:.2f} dB",
+             f"{'ripple on':10s} {'I V/V':>8s} {'I deg':>7s} {'I dB':>6s} {'Q V/V':>8s} {'Q deg':>7s} {'Q dB':>6s}"]
+    for run in DOMAINS + ("sum", "all"):
+        if f"leak_i_{run}_vv" not in figures:
+            continue
+        cells = []
+        for channel in "iq":
+            cells += [f"{figures[f'leak_{channel}_{run}_vv']:8.4f}", f"{figures[f'phase_{channel}_{run}_deg']:7.1f}",
+                      f"{figures[f'psrr_{channel}_{run}_db']:6.1f}"]
+        lines.append(f"{run:10s} " + " ".join(cells))
+    return "\n".join(lines) + "\n"
+
+
 def measure():
     folder = run_folder()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -181,7 +196,9 @@ def measure():
         for future in done.values():
             future.result()
     tables = {name: read_table(folder / name / "psrr_split.dat") for name in runs}
-    return split_figures(tables) | ({"sample": int(sample)} if sample else {})
+    figures = split_figures(tables)
+    (folder / "split_table.txt").write_text(table_text(figures))
+    return figures | ({"sample": int(sample)} if sample else {})
 
 
 if __name__ == "__main__":

@@ -145,3 +145,12 @@ def test_a_run_without_ripple_or_cut_short_fails():
     del runs["lo_gate"]["v(xdut.vdd_rippled)"]
     with pytest.raises(MeasureError):
         psrr_split.split_figures(runs)
+
+
+def test_table_has_a_row_a_run_in_order():
+    leaks = {"lo_gate": 0.02j, "lo_drive": 0.13, "array": -0.06, "tia": 0.05j, "other": 0.001}
+    text = psrr_split.table_text(psrr_split.split_figures(tables(leaks, leaks)))
+    rows = [line.split()[0] for line in text.splitlines()[2:]]
+    assert rows == list(psrr_split.DOMAINS) + ["sum", "all"]
+    assert text.splitlines()[3].split()[1] == "0.1300"
+    assert text.splitlines()[4].split()[1] == "0.0600"
