@@ -3,6 +3,11 @@
 
 .param f_rf=925e6 f_lo=915e6 t_lo={1/f_lo}
 
+* KLU, which every transient deck selects, stopped runs with "timestep too small" on source
+* branches that carry almost no current, where the default abstol of 1 pA asks for more than its
+* round-off allows. 10 pA is far below any current that a figure reads.
+.options abstol=1e-11
+
 * supply, with an optional 10 MHz ripple and an optional ramp from zero
 VDD vdd supply_ramp dc 0 sin(0 {ripple} 10e6 0 0 0)
 VRAMP supply_ramp 0 dc {vdd} pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1p)} {vdd})
