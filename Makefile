@@ -19,7 +19,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export RUSTUP_HOME := $(CURDIR)/build/rustup
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit power-table psrr-split
+.PHONY: all test notch sim signoff codes circuits cosim notch-mismatch venv layout layout-png p2-loads crossed-corners weight-fit power-table psrr-split psrr-mismatch
 
 all: circuits test
 
@@ -63,6 +63,22 @@ notch-mismatch: circuits cosim layout venv
 	  $(SIGNOFF) sim $(CONFIG) notch --corner $$corner --samples 4 \
 	    --out build/signoff/notch_mismatch_$$corner >> $$record 2>&1 || status=1; \
 	done; cp $$record doc/records/notch_mismatch.txt; cat $$record; exit $$status
+
+# supply rejection with 16 fixed-seed mismatch samples at ss_cold and ff_hot, recorded in doc/records;
+# about 34 receiver transients, some six CPU hours
+JOBS ?= $(shell nproc)
+psrr-mismatch: circuits cosim layout venv
+	mkdir -p doc/records build/psrr_mismatch
+	record=build/psrr_mismatch/psrr_mismatch.txt; \
+	{ echo "# written by make psrr-mismatch on commit $$(git describe --always --dirty), $$(date -u +%F)"; \
+	  echo "# supply rejection at 10 MHz, nominal and 16 fixed-seed mismatch samples a corner, path 1 extracted"; } > $$record; \
+	$(SIGNOFF) sim $(CONFIG) psrr --corner ss_cold,ff_hot --samples 16 -j $(JOBS) \
+	  --out build/signoff/psrr_mismatch > build/psrr_mismatch/sim.log 2>&1; status=$$?; \
+	cat build/psrr_mismatch/sim.log >> $$record; \
+	$(PYTHON) -m baoweave_bench.mismatch_record build/signoff/psrr_mismatch/spec/values.csv \
+	  supply_rejection_mismatch 40 46 16 \
+	  >> $$record || status=1; \
+	cp $$record doc/records/psrr_mismatch.txt; cat $$record; exit $$status
 
 # supply leak by domain at one corner and mismatch sample, e.g. make psrr-split CORNER=ss_cold SAMPLE=4;
 # seven receiver transients at once (DOMAINS=lo_gate,lo_drive runs a few), appended to doc/records/psrr_split.txt
