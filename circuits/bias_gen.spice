@@ -2,14 +2,17 @@
 
 .subckt bias_gen vbp_lnta vbp_tia vbp_park vdd vss
 
+* The kit scales mismatch by mult, and the m fingers of a device share one draw, so each
+* multiplied device gives its finger count as mult too.
+
 * core
 * about 1 uA per square, moderate inversion like the inverters, L = 2 for output resistance
-XMN1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * four times MN1 sets the constant-gm ratio
-XMN2 vp vn vr vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2 vp vn vr vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=40 mult=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * LVT with L = 4 leaves MN2 about 0.5 V of drain room at 1.62 V and -20 C
-XMP1 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 2.2 kohm sets 27 uA in the core and 50 uA per header unit at tt
 XR1 vr vss vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * 0.8 pF each, core ripple at 10 MHz
@@ -46,7 +49,7 @@ XRL vn gate_lnta vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGL gate_lnta vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * reference, 2.6 times MN1, 71 uA at tt into a quarter of the unit NMOS, 4.25 mA a path
 * It is sunk from the filtered vn and turned by a long PMOS mirror, which keeps vp unloaded.
-XMNS lnta_turn gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=26 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNS lnta_turn gate_lnta vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=26 mult=26 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPD lnta_turn lnta_turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPI lnta_ref lnta_turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNR lnta_ref lnta_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,7 +66,7 @@ XMA4 vbp_lnta lnta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 a
 * The line carries about 50 pF with both arrays' gate capacitors, which is the loop's dominant
 * pole, and the tail current sets how fast it slews at power-up. Fed from vn itself, the tail is
 * on as soon as the core is, and its short L keeps the load on vn to 0.15 pF.
-XMNL lnta_tail vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNL lnta_tail vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=36 mult=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 1.8 pF of the line's own, so that it holds still without the arrays
 XCLF vbp_lnta vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * start-up pull-down, a tenth of the replica against 2 uA
@@ -77,12 +80,12 @@ XMLK vbp_lnta lnta_kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.5
 XRT vn gate_tia vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGT gate_tia vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * four times MN1 into two header units, which halves the line's noise at the headers
-XMNT tia_diode gate_tia vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPT tia_diode tia_diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNT tia_diode gate_tia vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=40 mult=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPT tia_diode tia_diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 2.6 kohm and 38 pF after the 1.3 kohm diode, about 8 dB more at 10 MHz than half that resistor,
 * which held the noise estimate at ss_cold to 8.7 dB
 XRTF tia_diode vbp_tia vss sky130_fd_pr__res_high_po w=1.41 l=10
-XCTF vbp_tia vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=21
+XCTF vbp_tia vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=21 mult=21
 * start-up pull-down, a fifth of a header unit against 85 % of its final current
 * Released that late, it leaves the slower filter a short final approach at power-up.
 XMTS tia_sense vbp_tia vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,10 +98,10 @@ XMTK vbp_tia tia_kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * The park node's noise reaches no output, so the line runs at half a header unit's current.
 XRP vn gate_park vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCGP gate_park vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMNP vbp_park gate_park vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNP vbp_park gate_park vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * half a header unit, whose narrow width leaves the park header 4 to 6 % below the other lines
 XMPP vbp_park vbp_park vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 3.2 pF as two kit units
-XCPK vbp_park vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 m=2
+XCPK vbp_park vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 m=2 mult=2
 
 .ends bias_gen

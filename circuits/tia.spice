@@ -2,10 +2,13 @@
 
 .subckt tia inp inn outp outn rsel0 rsel1 rsel2 csel0 csel1 csel2 walk vbp vdd vss
 
+* The kit scales mismatch by mult, and the m fingers of a device share one draw, so each
+* multiplied device gives its finger count as mult too.
+
 * header, 60 units for 2 x 1.5 mA
-XMh vv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMh vv vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * walk header, 60 more units to double the pair current
-XMhw vv hgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMhw vv hgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 mult=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * walk header gate
 * minimum-size logic, static
@@ -19,10 +22,10 @@ XMgn hgate walk vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 * inverter pair
 * NMOS 1600 um puts the trip point near 0.53 V at 1.43 mA (about 20 S/A)
 * PMOS 1200 um leaves the header 0.25 V at ss, 1.62 V, -20 C with walk high
-XMnp outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMpp outn inp vv vv sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=120 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMnn outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMpn outp inn vv vv sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=120 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMnp outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=160 mult=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpp outn inp vv vv sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=120 mult=120 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMnn outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=160 mult=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpn outp inn vv vv sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=120 mult=120 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output conductance cancellation
 * Cross-coupled copies of the pair at one hundredth of its width cancel about a third of the
@@ -99,7 +102,7 @@ XT1n cn1 csel1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 XT2n cn2 csel2 inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * summing node caps, 2 pF as two kit units each, for a low impedance at the LO rate
-XCsp inp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
-XCsn inn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
+XCsp inp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
+XCsn inn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
 
 .ends tia
