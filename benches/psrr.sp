@@ -3,9 +3,8 @@ Baoweave differential supply rejection at 10 MHz, corner code, top TIA setting
 .include ../circuits/baoweave_rx.spice
 .include receiver_stimulus.inc
 
-* the bench runs the deck twice, the wanted tone alone and then 10 mV of supply ripple alone
-.param ripple_run=0
-.param vs={ripple_run > 0.5 ? 0 : 2m} rf2_phase=0 ripple={ripple_run > 0.5 ? 10m : 0} ramp=0 clocks=1
+* 10 mV of supply ripple from the start, the wanted tone from 181 ns
+.param vs=2m rf2_phase=0 ripple=10m ramp=0 clocks=1
 .param code1=0 code2=0 park1=0 park2=0 rsel=7 csel=0 walk_on=0
 
 .control
@@ -13,8 +12,13 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
+* The shared stimulus starts its antenna tones at zero, so alter gives them their delay. The ripple
+* window ends at 180 ns and half an LO period, before the tone starts.
+alter @vs1[sin] = [ 0 2m 925e6 181n 0 0 ]
+alter @vs2[sin] = [ 0 2m 925e6 181n 0 0 ]
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(vdd)
-tran 50p 180n
+* the wanted window from 211 ns, one IF period and half an LO period
+tran 50p 312n
 wrdata psrr.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(vdd)
 .endc
 .end

@@ -540,6 +540,21 @@ aim is 300 CPU minutes. The receiver's benches were measured at tt with ``/usr/b
 - ``psrr`` with the ripple and the wanted tone in one run, the wanted tone at a 20 MHz IF: the gain
   is 0.9 dB lower at 20 MHz, and the rejection read 57.8 / 65.3 dB against 61.5 / 64.0 dB. Not
   kept.
+- ``psrr`` in one run at the 10 MHz IF. The ripple is on from the start and its leak is read over
+  one IF period from 80 ns, as before. The sources' delay starts the wanted tone at 181 ns, and
+  its output is read over one IF period from 211 ns less the leak phasor of the first window. Both
+  tones are LO-period averages timed from absolute time, so a steady leak has one phasor in both
+  windows. The leak is no longer read with a plain one-period tone, because one IF period holds
+  91.5 LO periods and the LO's feedthrough then reaches the IF bin. The wanted output settles to
+  within 0.005 dB of its final value 25 ns after the tone starts, at tt and at ss_cold with
+  mismatch sample 4. The leak is not quite steady. The LO-averaged outputs wander by about 1 mV,
+  and in a ripple-only run at tt the leak at 211 ns lay up to 1.6 times its own size (0.7 to 0.9
+  mV) from the one at 80 ns. Against the 134 mV wanted output that moves the gain by 0.04 dB, and
+  at ss_cold sample 4, with a 7 mV leak that moved by 0.16 mV, by 0.02 dB. The wanted tone now
+  sees the ripple. At ss_cold sample 4 the ripple modulates the gain by about 10 % (20 MHz
+  sidebands of 2.8 mV beside 58 mV), and the I gain reads 0.18 dB under that of a run without
+  ripple, Q 0.02 dB. At tt both agree within about 0.01 dB. Kept, one 312 ns transient a corner
+  and sample, 11.9 CPU minutes at tt on a loaded machine.
 
 ``model`` already compares its gain over one IF period. No row, corner or sample was dropped, and
 the CPU budget stays open in ``signoff/pending``. The next savings would need a notch or supply
@@ -735,10 +750,9 @@ buffer, because the sequencer's own ``walk`` output is the pin itself. Three lim
 shaped the benches.
 
 - Icarus runs once in an ngspice process. From the second analysis on, ngspice reports
-  mismatched port counts and every sequencer output stays low. ``notch`` and ``psrr``, which need
-  two receiver transients, are therefore command benches that run their deck twice, in two
-  processes. The psrr mismatch samples see the same draws in both, because signoff's header sets
-  the seed and the two decks differ only in one parameter.
+  mismatched port counts and every sequencer output stays low. ``notch``, which needs two receiver
+  transients, is therefore a command bench that runs its deck twice, in two processes. ``psrr``
+  takes its ripple and its wanted tone from one transient (see CI time).
 - d_cosim drives nothing at an operating point, so every operating point sees all codes at 0 and
   ``walk`` low. The noise deck's pins are all 0, and ``noise.py`` refuses a deck whose pins are
   not. With the TIA fed through the sequencer, the walk run's doubled TIA current only started

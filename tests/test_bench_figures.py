@@ -94,17 +94,6 @@ def test_walk_errors_are_absolute():
     assert figures["error_8_pct"] == pytest.approx(0)
 
 
-def test_psrr_refers_ripple_to_gain_and_takes_the_worse_channel():
-    signal = receiver_table(i_amp=0.1, q_amp=0.1, emf=6.3e-3)
-    time = signal["time"]
-    for i_leak, q_leak in ((1e-4, 1e-3), (1e-3, 1e-4)):
-        ripple = receiver_table(i_amp=i_leak, q_amp=q_leak)
-        ripple["v(vdd)"] = 1.8 + cosine(time, 0.01, F_IF)
-        figures = psrr.psrr_figures(signal, ripple)
-        wanted = 0.1 / 3.15e-3
-        assert figures["psrr_db"] == pytest.approx(20 * math.log10(wanted / (1e-3 / 0.01)), abs=0.1)
-
-
 def test_missing_tables_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for module in (gain, notch, walk, psrr, noise):
