@@ -987,8 +987,9 @@ source. Now each unit PMOS has its source on vdd, and at 10 MHz its gate follows
 the 15 pF coupling capacitor (1.1 kΩ at 10 MHz) more than the supply through 2 kΩ and the 1.8 pF
 filter capacitor, so supply ripple reaches every unit's current, and mismatch turns it
 differential. The gate network would have to follow vdd at 10 MHz while it stays a high impedance
-at 925 MHz, where the 2 kΩ resistor sets its noise. That was not attempted in this work, and the
-row stands in ``signoff/pending`` with its figure.
+at 925 MHz, where the 2 kΩ resistor sets its noise. That reading was wrong. The section "Supply
+rejection with mismatch" below finds the failing sample's leak on the LO drivers' supply and its
+cause in the TIA's mismatch model.
 
 Power
 ~~~~~
@@ -1019,3 +1020,166 @@ commit d67d4ad. The LNTA current now moves by 3.6 % from 1.62 V to 1.98 V agains
 header. The bias
 generator draws 0.3 mA more for the LNTA line's amplifier. ``gain`` at tt put the receiver at
 36.37 mW (``signoff sim`` on commit e0e0027), under the project's 37 mW row.
+
+Supply rejection with mismatch
+------------------------------
+
+The power and headroom work left the locked row ``supply_rejection_mismatch`` at 38.7 dB in
+sample 4 of ss_cold, under its 40 dB. This section finds where that ripple entered, mends it, and
+records the rejection over 16 samples. "Extracted" again means path 1 as drawn and extracted, with
+path 2 as schematic.
+
+Where the ripple enters
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make psrr-split CORNER=ss_cold SAMPLE=4`` runs the psrr ripple deck seven times at one corner
+and mismatch sample: once with the wanted tone for the gain, once for each supply domain with
+10 mV of 10 MHz ripple on that domain alone, and once with the ripple on the whole supply. The
+bench rewires its own copy of ``baoweave_rx`` for each run, and a copy of ``lo_gen`` gives the
+four final driver PMOS a supply of their own. The domains are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Domain
+     - Blocks
+   * - ``lo_gate``
+     - LO generator, clock stages and gating NANDs
+   * - ``lo_drive``
+     - LO generator, the four final driver PMOS
+   * - ``array``
+     - both slice arrays and ``bias_gen``
+   * - ``tia``
+     - both TIAs and ``park_bias``
+   * - ``other``
+     - routers, ESD diodes and the walk buffer
+
+Each domain's leak is the differential output at 10 MHz over the ripple on that domain, in V/V with
+its phase, and the record (``doc/records/psrr_split.txt``) puts the domains' phasor sum beside the
+run with the whole supply rippled. The failing sample before the fix (commit 1e0e1e9):
+
+.. list-table:: Leak at ss_cold, mismatch sample 4, extracted, V/V (rejection in dB)
+   :header-rows: 1
+
+   * - Ripple on
+     - I, before
+     - Q, before
+     - I, after
+     - Q, after
+   * - ``lo_gate``
+     - 0.101 (55.3)
+     - 0.048 (61.8)
+     - 0.071 (58.3)
+     - 0.023 (67.8)
+   * - ``lo_drive``
+     - 0.058 (60.1)
+     - 0.845 (36.8)
+     - 0.044 (62.6)
+     - 0.024 (67.4)
+   * - ``array``
+     - 0.369 (44.0)
+     - 0.189 (49.8)
+     - 0.357 (44.3)
+     - 0.048 (61.4)
+   * - ``tia``
+     - 0.168 (50.9)
+     - 0.148 (51.9)
+     - 0.164 (51.1)
+     - 0.027 (66.6)
+   * - ``other``
+     - 0.006 (80.2)
+     - 0.010 (75.3)
+     - 0.010 (75.3)
+     - 0.019 (69.7)
+   * - sum of the domains
+     - 0.210 (48.9)
+     - 0.781 (37.5)
+     - 0.209 (49.0)
+     - 0.083 (56.7)
+   * - whole supply
+     - 0.234 (48.0)
+     - 0.693 (38.5)
+     - 0.218 (48.6)
+     - 0.044 (62.2)
+
+The sums agree with the whole-supply runs to about 10 % in size and a few degrees in phase, so
+the domains add as small signals. In this extracted sample the Q output fails, not I, and the LO
+drivers' domain makes almost all of it. The same domain leaks 0.061 V/V on Q without mismatch
+(nominal ss_cold, same commit), so the 0.845 V/V comes from mismatch.
+
+The Q output of that sample sat 85 mV off zero at DC, against 9 mV on I. The summing nodes have no
+DC path except the switched mixer network that joins them, so a TIA input offset drives a current
+through that network, and Rf turns it into an output offset. The network's conductance follows the
+LO phases' overdrive, which follows the drivers' supply, so that offset current carries the
+ripple. An 85 mV output offset needs about 1.8 mV at the TIA input, which is a large offset for a
+pair of 160 fingers of 10 × 0.5 µm.
+
+The cause is the mismatch model. The kit's devices add AGAUSS(0, 1, 1)/sqrt(l·w·mult) times their
+mismatch coefficient to the threshold, with mult = 1 unless the instance sets it, and the m copies
+of an instance share one draw. The TIA's input NMOS (m = 160) and PMOS (m = 120) thus drew the
+mismatch of one finger, √160 = 12.6 times that of the drawn device, and the headers, ``park_bias``
+and ``bias_gen`` likewise. Every multiplied device of those blocks now gives its finger count as
+mult as well, MIM arrays included. The draws themselves are unchanged (same seed, same instance
+order), so the "after" columns above are the same sample with the devices' own mismatch. The Q
+output's drivers-domain leak fell from 0.845 to 0.024 V/V, and the sample's rejection from 38.5 dB
+(Q) to 48.6 dB (I). The arrays and the LO generator were already drawn or written as separate
+instances.
+
+What remains at ss_cold is systematic. Without mismatch the arrays' domain leaks 0.356 V/V on I
+(44.3 dB) and the TIA's 0.172 V/V nearly opposite in phase (``make psrr-split CORNER=ss_cold
+DOMAINS=lo_gate,lo_drive,array,tia`` on a scratch copy with the fix), so they partly cancel and the
+nominal figure stays near 49.5 dB. Q sees little of either. The arrays' ripple reaches the summing nodes
+as common mode through the mixers, and the LO's I phases turn more of it differential than its Q
+phases.
+
+LO changes tried
+~~~~~~~~~~~~~~~~
+
+The LO generator was left as it was, because none of the changes below fits its budget. Each
+was run on a scratch copy, the block figures with ``signoff sim`` of ``lo_phases`` and the leaks
+with the split bench on ss_cold sample 4 after the mismatch fix.
+
+- Cross-coupled keepers between the true and complement clocks (a quarter and a half of the
+  second stage). At vdd/2 on the clock stages' outputs the windows that make lo0 and lo2 already
+  agree within 0.5 ps. The 5 ps between lo0, lo1 and lo2, lo3 at ss_cold and 1.62 V appears in the
+  gating NANDs, whose thresholds sit away from vdd/2, where the true and complement edges differ.
+  The keepers only slowed the phases (the spread stayed near 6 ps, the smallest gap grew by 11 to
+  19 ps). Not kept.
+- Pass-gate sizes. The I phases' gap asymmetry (the two gaps around lo0 less the two around lo2,
+  at the turn-on level) moves by -291 ps/V with the LO's supply at ss_cold and 1.62 V, and the Q
+  phases' by +45 ps/V, which matches I leaking more than Q. A pass gate of 3 µm NMOS and 1 µm PMOS
+  takes the I slope to +13 ps/V, but leaves the gaps after a rising clock about 65 ps shorter than
+  those after a falling one. Not kept.
+- Every gating and clock device twice as wide. The arrays' leak on I fell from 0.357 to 0.104 V/V
+  and the gain rose by 2.3 dB, but the LO drew 0.7 mA more at tt and 1.62 V, and at ff_hot and
+  1.98 V adjacent phases overlapped by 1.5 ps. Doubling only the NANDs cost 0.5 mA there, and
+  doubling only the clock stages 0.16 mA with 3.1 ps of gap left at ff_hot. Not kept.
+
+With 0.09 mA left under ``lo_current`` and 0.35 mA under ``power_margin``, a stronger LO has to
+wait for the TIA work, which sets the rest of the budget. ``lo_current``, ``lo_nonoverlap`` and the
+ss_cold gain are unchanged.
+
+KLU
+~~~
+
+Every transient deck now selects KLU (``option klu``), and the noise deck keeps Sparse. KLU stopped
+three runs with "timestep too small": the split bench's domain runs twice (at t = 0 on an ESD
+diode, and at 123 ns on the ``walk`` pin's source branch) and a bias comparison deck on a held
+clock's source branch. The same decks run through with Sparse. Each failing node was a source
+branch or junction that carries almost no current, where the default abstol of 1 pA asks more than
+KLU's round-off allows. The receiver stimulus sets abstol to 10 pA, and both failing split runs then
+ran through. No figure reads a current that small. Note that sign-off voids a run whose log
+reports an aborted analysis even when the deck repeats it, so a fallback to Sparse inside the deck
+does not help.
+
+Bias bench
+~~~~~~~~~~
+
+``bias`` now loads the LNTA line with both arrays' ``pg`` networks (the two resistors, the 1.8 pF to
+vdd, the 15 pF to the input and the 15 unit PMOS gates, with the units' own inverter holding the
+input node) and reads the unit current through ``pg``. Checked against throwaway decks with both
+real schematic arrays attached, the follow figures agree within 0.4 points. At 10 MHz ``vbp``
+follows the supply by 63.5 to 63.9 % and ``pg`` by 42 to 47 %, and the unit current moves by 299 to
+369 %/V (tt 338, ss_cold 369, ff_hot 299), against 40 to 54 %/V when one PMOS sat on ``vbp`` with
+a fixed drain. The earlier figures in "Bias generator" above came from that older bench.
+
