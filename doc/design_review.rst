@@ -320,6 +320,96 @@ the runs named in the design notes.
        sweep runs the noise bench at every crossing.
      - ``noise``; ``make crossed-corners`` (``doc/records/crossed_corners.txt``).
 
+Review of the power and headroom landing
+----------------------------------------
+
+The split-gate LNTA, the replica-servoed LNTA line and the 4.41 mA LO generator were read again,
+with block benches at ss_cold and ff_hot at both supply ends and the psrr ripple deck run with the
+ripple on one supply domain at a time. A reviewer then read the plan for supply rejection and CI
+time by hand calculation from the measured figures. Rows 36 to 41 are that plan's faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - Supply rejection with mismatch fell to 38.7 dB at ss_cold (sample 4), and a schematic split
+       run put most of the leak on the LO generator's supply, not on the unit PMOS as the design
+       notes said.
+     - serious
+     - ``make psrr-split`` runs the ripple on one domain at a time, path 1 extracted. On the
+       failing sample the LO drivers' domain leaked 0.845 V/V on Q through the TIA's offset,
+       whose mismatch m-copies had drawn at one finger's size. Multiplied devices now give mult as
+       well, and the leak fell to 0.024 V/V. The LO generator was not changed (see the design notes
+       for the changes tried).
+     - ``supply_rejection_mismatch``; ``doc/records/psrr_split.txt`` before and after;
+       ``make psrr-mismatch`` (``doc/records/psrr_mismatch.txt``).
+   * - 33
+     - The locked row ``supply_rejection_mismatch`` was moved into ``signoff/pending`` when it
+       regressed, so CI went green on a locked row once met.
+     - serious
+     - The row is mended in the circuits and has left the pending list.
+     - ``supply_rejection_mismatch`` in CI.
+   * - 34
+     - CI took 5,848 s on 8 cores and 663.8 CPU minutes, and the benches' time limits had been
+       raised to let it pass. ngspice used Sparse unless told otherwise.
+     - serious
+     - KLU in every transient deck (Sparse for ``.noise``), shorter receiver runs, limits as hang
+       guards, and a CPU table by bench and corner printed by ``.ci/run``.
+     - ``.ci/run`` (CPU time and the table); the design notes' CPU table.
+   * - 35
+     - The ``bias`` bench drove one unit PMOS gate from ``vbp`` without the ``pg`` networks, so it
+       read 54 %/V of current ripple at ss_cold where the loaded line gives another figure.
+     - minor
+     - Both arrays' ``pg`` networks and the units' own inverter load the line, and the unit
+       current is read through ``pg``.
+     - ``bias`` (``vbp_follow_pct``, ``pg_follow_pct``, ``supply_sens_pct_per_v``).
+   * - 36
+     - At ff_hot and 1.62 V the replica amplifier's tail has 80 mV across it and sits in triode,
+       so the loop gain there is 21 dB against 29 to 30 dB at ss_cold.
+     - minor
+     - Not addressed in this work, and the loop gain was not measured again. The array current
+       at 1.62 V still holds its row.
+     - ``lnta_current_low_supply``; ``lnta_step``.
+   * - 37
+     - The power budget does not close once the TIA grows to 8 mA: 39.65 mW against the project's
+       37 mW row.
+     - serious
+     - Budgeted from the measured currents. Nothing here added current, so the TIA work starts
+       from 0.35 mA of room and must take more from the LNTA or the LO.
+     - ``power_margin``; ``lo_current``.
+   * - 38
+     - KLU and the savings then named did not reach 300 CPU minutes (about 380 with KLU alone).
+     - serious
+     - The CPU table first, then the psrr bench in one run, the notch reference over one IF
+       period and a shorter walk run.
+     - ``.ci/run``; the design notes' CPU table.
+   * - 39
+     - Time limits of twice a bench's tt CPU tripped on a loaded machine, where load also inflates
+       CPU time.
+     - medium
+     - Each receiver bench's limit is about four times its slowest corner's measured CPU, as a hang
+       guard.
+     - ``signoff/baoweave.toml``.
+   * - 40
+     - A stronger LO pull-up does not fit the budget (0.8 mA or more), and a passive filtered rail
+       for the drivers needs nanofarads.
+     - serious
+     - No filtered rail and no drive change. The failing sample's LO leak was the TIA offset's.
+     - ``psrr_split`` runs of ``lo_drive``.
+   * - 41
+     - The leak follows the phases' overdrive as well as their width, so phases at the rail would
+       still leave most of it, while ``lo_phases`` would read near 0 ps/V.
+     - serious
+     - The cure is judged by each domain's leak in V/V from the split bench, with the LO's gating
+       and its drivers as separate domains.
+     - ``make psrr-split``.
+
 Sequences of the slice-walk sequencer
 -------------------------------------
 
