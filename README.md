@@ -132,13 +132,18 @@ One bench at one corner, and the whole sign-off of both configurations:
     make signoff
 
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`, which CI prints.
+means that everything that failed is listed in `signoff/pending`, which CI prints. CI also puts
+`tools/cpu/ngspice` ahead of ngspice on the PATH, which logs each run's CPU time, and ends with a
+table of CPU minutes by bench and corner (`tools/cpu_table.py`).
 
 Longer runs are make targets whose results go to `doc/records/`: `make weight-fit` (the segment
 weights of both paths at the three corners, the minimax code search and `benches/notch_codes.inc`,
 about six CPU hours), `make notch-mismatch` (the notch with fixed-seed mismatch at the extreme
-corners) and `make crossed-corners` (each block's shortest bench at twelve crossings of process,
-supply, temperature and passives). `make plots` draws the datasheet's curves into `doc/plots/`. After a change to the
+corners), `make psrr-mismatch` (the supply rejection with 16 fixed-seed mismatch samples at
+ss_cold and ff_hot, about six CPU hours), `make psrr-split CORNER=ss_cold SAMPLE=4` (each supply
+domain's leak to the outputs at one corner and sample, seven receiver transients at once) and
+`make crossed-corners` (each block's shortest bench at twelve crossings of process, supply,
+temperature and passives). `make plots` draws the datasheet's curves into `doc/plots/`. After a change to the
 layout, `make p2-loads` takes path 2's loads from a new extraction, the hold capacitors on the
 segment lines in `circuits/rx_path.spice` are resized from the same extraction (each line's share
 of capacitance per unit must stay equal; `tests/test_hold_caps.py` fails until they are), and `make layout-png` redraws the picture above.
