@@ -12,7 +12,7 @@ from .stimulus import F_IF, F_LO, F_RF, SETTLE
 from .tone import MeasureError, column, lo_free_tone, read_table, tone
 
 # one run: the ripple alone from SETTLE, then the wanted tone beside it, as benches/psrr.sp times them
-TONE_ON = 181e-9
+TONE_ON = 141e-9
 # The wanted output is within 0.005 dB of its final value 25 ns after the tone starts, at tt and
 # at ss_cold with mismatch.
 TONE_SETTLE = 30e-9

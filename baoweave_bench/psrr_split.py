@@ -17,11 +17,13 @@ from pathlib import Path
 from .command import BENCHES, run_deck
 from .gain import differential
 from .run import main, run_folder
-from .stimulus import F_IF, F_LO, F_RF, SETTLE
+from .stimulus import F_IF, F_LO, F_RF
 from .tone import MeasureError, column, lo_free_tone, phase_deg, read_table, tone
 
 DOMAINS = ("lo_gate", "lo_drive", "array", "tia", "other")
 DECK = BENCHES / "psrr_split.sp"
+# the settling of the records made so far
+SETTLE = 80e-9
 RUN_PARAMS = ".param vs=0 ripple=0"
 SAVED = "v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(vdd)"
 PROBE = "v(xdut.vdd_rippled)"

@@ -3,4 +3,5 @@
 F_RF = 925e6
 F_LO = 915e6
 F_IF = F_RF - F_LO
-SETTLE = 80e-9
+# start-up settling before the first window; the bias lines still move after the LO starts
+SETTLE = 40e-9

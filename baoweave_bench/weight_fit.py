@@ -4,9 +4,10 @@ import sys
 
 from .gain import differential
 from .run import main, table
-from .stimulus import SETTLE
 from .tone import column, tone
 
+# the settling of the recorded fit
+SETTLE = 80e-9
 F_LOW = 10e6
 F_HIGH = 20e6
 

@@ -8,7 +8,7 @@ Baoweave conversion gain and power, both paths in phase at the corner code, top 
 .param code1=0 code2=0 park1=0 park2=0 rsel=7 csel=0 walk_on=0
 
 * power over 91 whole LO periods after settling
-.csparam power_stop={80n + 91*t_lo}
+.csparam power_stop={40n + 91*t_lo}
 
 .control
 set num_threads=1
@@ -17,9 +17,9 @@ set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2) v(vdd) i(vdd)
 * one IF period after settling, and half an LO period more for the LO-period average of the tones
-tran 50p 181n
+tran 50p 141n
 let supply_power = -v(vdd)*i(vdd)
-meas tran power_w avg supply_power from=80n to=$&power_stop
+meas tran power_w avg supply_power from=40n to=$&power_stop
 let power_mw = power_w*1000
 print power_mw
 wrdata gain.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2)

@@ -12,7 +12,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(src2)
-tran 50p 181n
+tran 50p 141n
 wrdata model_gain.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(src1) v(src2)
 .endc
 .end

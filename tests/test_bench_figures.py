@@ -48,10 +48,10 @@ def test_gain_over_one_if_period_ignores_lo_ripple():
 
 def test_gain_run_shorter_than_one_if_period_and_half_an_lo_period_fails():
     table = receiver_table()
-    short = {name: values[table["time"] < 180.3e-9] for name, values in table.items()}
+    short = {name: values[table["time"] < 140.3e-9] for name, values in table.items()}
     with pytest.raises(MeasureError):
         gain.gain_figures(short)
-    enough = {name: values[table["time"] < 181e-9] for name, values in table.items()}
+    enough = {name: values[table["time"] < 141e-9] for name, values in table.items()}
     gain.gain_figures(enough)
 
 

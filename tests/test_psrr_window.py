@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from baoweave_bench import psrr
+from baoweave_bench.stimulus import SETTLE
 from baoweave_bench.tone import MeasureError, read_table
 
 F_IF, F_LO, F_RF = 10e6, 915e6, 925e6
@@ -19,7 +20,7 @@ def uneven_time(stop):
 
 
 def run_table(leak_i=(3e-3, 0.7), leak_q=(2e-3, -2.1), wanted_i=(10e-3, 0.2), wanted_q=(12e-3, 1.9),
-              ripple=0.01, emf=2e-3, tone_on=181e-9, stop=312e-9, start=0.0):
+              ripple=0.01, emf=2e-3, tone_on=141e-9, stop=272e-9, start=0.0):
     """A psrr run: a steady leak of the ripple from the start, and the wanted tone from tone_on
     settling with 4 ns, beside LO feedthrough and an offset. Amplitudes are differential, in V."""
     time = uneven_time(stop)
@@ -79,7 +80,7 @@ def test_worse_channel_in_both_orders():
     assert i_worse["psrr_q_db"] == pytest.approx(expected_db(10e-3, 1e-3), abs=0.01)
 
 
-@pytest.mark.parametrize("cut", [{"stop": 311e-9}, {"start": 90e-9}])
+@pytest.mark.parametrize("cut", [{"stop": 271e-9}, {"start": 50e-9}])
 def test_windows_beyond_the_data_fail(cut):
     with pytest.raises(MeasureError):
         psrr.psrr_figures(run_table(**cut))
@@ -87,7 +88,7 @@ def test_windows_beyond_the_data_fail(cut):
 
 def test_wanted_tone_inside_the_ripple_window_fails():
     with pytest.raises(MeasureError):
-        psrr.psrr_figures(run_table(tone_on=170e-9))
+        psrr.psrr_figures(run_table(tone_on=130e-9))
 
 
 @pytest.mark.parametrize("change", [{"ripple": 0.0}, {"emf": 0.0}, {"leak_i": (0.0, 0.0)}])
@@ -127,4 +128,4 @@ def test_deck_times_the_tone_and_the_run_as_the_measurement():
         assert spice_number(offset) == spice_number(damping) == spice_number(phase) == 0
     stop = spice_number(re.search(r"^tran \S+ (\S+)$", text, re.M).group(1))
     assert stop >= psrr.WANTED_START + 1 / F_IF + 0.5 / F_LO
-    assert psrr.TONE_ON > 80e-9 + 1 / F_IF + 0.5 / F_LO
+    assert psrr.TONE_ON > SETTLE + 1 / F_IF + 0.5 / F_LO
