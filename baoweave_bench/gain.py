@@ -16,10 +16,10 @@ def differential(data, plus, minus):
     return column(data, f"v({plus})") - column(data, f"v({minus})")
 
 
-def if_tones(data, periods=2):
+def if_tones(data, periods=2, start=SETTLE):
     time = column(data, "time")
-    i_out = tone(time, differential(data, "out_ip", "out_in"), F_IF, SETTLE, periods)
-    q_out = tone(time, differential(data, "out_qp", "out_qn"), F_IF, SETTLE, periods)
+    i_out = tone(time, differential(data, "out_ip", "out_in"), F_IF, start, periods)
+    q_out = tone(time, differential(data, "out_qp", "out_qn"), F_IF, start, periods)
     return i_out, q_out
 
 

@@ -4,14 +4,17 @@ import math
 import sys
 
 from .command import BENCHES, run_deck
-from .gain import if_tones, input_impedance, return_loss_db
+from .gain import if_tones, if_tones_one_period, input_impedance, return_loss_db
 from .run import main, run_folder
 from .tone import read_table
 
+# The notch residual settles more slowly than the gain, so the code pair is read from 80 ns.
+NOTCH_SETTLE = 80e-9
+
 
 def notch_figures(reference, notched):
-    ref_i, ref_q = if_tones(reference)
-    notch_i, notch_q = if_tones(notched)
+    ref_i, ref_q = if_tones_one_period(reference)
+    notch_i, notch_q = if_tones(notched, start=NOTCH_SETTLE)
     figures = {
         "depth_i_db": 20 * math.log10(abs(ref_i) / abs(notch_i)),
         "depth_q_db": 20 * math.log10(abs(ref_q) / abs(notch_q)),

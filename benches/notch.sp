@@ -11,13 +11,19 @@ Baoweave notch depth, 45 degree tone, the model's code pair against both paths a
 .param code1={p1_code} code2={notch > 0.5 ? p2_code : p1_code}
 .param park1=0 park2=0 rsel=7 csel=0 walk_on=0
 
+* run length
+* The in-phase reference is measured over one IF period after 40 ns of settling, and runs half an
+* LO period past it for the LO-period average. Its amplitude holds there to 0.002 dB at tt, while
+* the notch residual still settles, so the code pair runs two periods from 80 ns.
+.csparam stop_time={notch > 0.5 ? 280n : 141n}
+
 .control
 set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2)
-tran 50p 280n
+tran 50p $&stop_time
 wrdata notch.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) v(rf2) v(src1) v(src2)
 .endc
 .end

@@ -8,14 +8,13 @@ Baoweave slice walk, path 1's segments 1, 2, 4 and 8 in I+ stepped by the sequen
 .param code1=0 code2=0 park1=0 park2=0 rsel=7 csel=0 walk_on=1
 
 * tester timing
-* The TIA takes walk from the pin, so the operating point already holds its doubled current, but
-* the first window still opens at 300 ns. Opened at 80.9 ns, after the 80 ns that the other
-* receiver benches settle, it read the 2, 4 and 8-unit errors 0.5 to 0.8 points higher at tt
-* (signoff sim, path 1 extracted), because the bias lines are still settling after the LO starts.
-* Every strobe leads its segment's one-period window by the same 60 ns of settling. Strobes 1 to 4
-* select steps 0 to 3. Each pulse starts half an edge early so that it crosses vdd/2 on time, and
-* the run goes 1 ns past the last window, which ends where a fifth strobe would fall.
-.param settle=60n window=100n first_window=300n reset_release=5n edge=100p
+* The TIA takes walk from the pin, so the operating point already holds its doubled current. Each
+* window ends one LO period short of the next strobe, so the first starts at 80.9 ns, after the
+* 80 ns that every receiver bench settles. Every strobe leads its segment's one-period window by
+* the same 60 ns of settling. Strobes 1 to 4 select steps 0 to 3. Each pulse starts half an edge
+* early so that it crosses vdd/2 on time, and the run goes 1 ns past the last window, which ends
+* where a fifth strobe would fall.
+.param settle=60n window=100n first_window=82n reset_release=5n edge=100p
 .csparam vdd_level={vdd}
 .csparam reset_release={reset_release}
 .csparam edge={edge}

@@ -12,7 +12,7 @@ from baoweave_bench.tone import MeasureError
 
 VDD = 1.8
 SETTLE_AFTER_STROBE = 60e-9
-FIRST_WINDOW = 300e-9
+FIRST_WINDOW = 82e-9
 PERIOD = walk.WINDOW + SETTLE_AFTER_STROBE
 FIRST_STROBE = FIRST_WINDOW - SETTLE_AFTER_STROBE
 DECK = Path(__file__).resolve().parents[1] / "benches" / "walk.sp"
@@ -24,11 +24,11 @@ def ramp(time, middle, edge=100e-12):
     return np.clip((time - middle) / edge + 0.5, 0, 1)
 
 
-def sequenced_run(amplitudes, order=(0, 1, 2, 3), strobes=4, spacing=None, step=50e-12):
+def sequenced_run(amplitudes, order=(0, 1, 2, 3), strobes=4, spacing=None, step=50e-12, first_strobe=FIRST_STROBE):
     """Data of a sequenced walk run: strobe k selects segment order[k], which then gives amplitudes[k]."""
     spacing = spacing or [PERIOD] * (strobes - 1)
-    edges = FIRST_STROBE + np.concatenate(([0.0], np.cumsum(spacing)))[:strobes]
-    stop = FIRST_WINDOW + 4 * walk.WINDOW + 3 * SETTLE_AFTER_STROBE + 1e-9
+    edges = first_strobe + np.concatenate(([0.0], np.cumsum(spacing)))[:strobes]
+    stop = first_strobe + SETTLE_AFTER_STROBE + 4 * walk.WINDOW + 3 * SETTLE_AFTER_STROBE + 1e-9
     time = np.arange(0, stop + step / 2, step)
     strobe = sum(ramp(time, edge) - ramp(time, edge + 10e-9) for edge in edges) * VDD
 
@@ -110,6 +110,15 @@ def test_wrong_strobes_fail(strobes, spacing):
         walk.segment_amplitudes(sequenced_run(CLOSE, strobes=strobes, spacing=spacing))
 
 
+def test_first_window_inside_the_start_up_settling_fails(monkeypatch):
+    first_window = FIRST_STROBE + SETTLE_AFTER_STROBE - 1 / 915e6
+    monkeypatch.setattr(walk, "SETTLE", first_window + 1e-9)
+    with pytest.raises(MeasureError, match="start-up settling"):
+        walk.segment_amplitudes(sequenced_run(CLOSE))
+    monkeypatch.setattr(walk, "SETTLE", first_window - 1e-9)
+    walk.segment_amplitudes(sequenced_run(CLOSE))
+
+
 def test_flat_strobe_fails():
     data = sequenced_run(CLOSE)
     data["v(strobe)"] = np.zeros_like(data["time"])
@@ -143,7 +152,7 @@ def test_garbled_data_fails(tmp_path, monkeypatch):
 def test_truncated_or_incomplete_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     data = sequenced_run(CLOSE, step=0.2e-9)
-    short = {name: values[data["time"] < 500e-9] for name, values in data.items()}
+    short = {name: values[data["time"] < data["time"][-1] - 50e-9] for name, values in data.items()}
     write_table(tmp_path / "walk.dat", short)
     assert main(walk.measure) == 1
     del data[walk.PATH2_PARK[0]]
