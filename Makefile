@@ -36,7 +36,7 @@ test: circuits cosim venv
 
 # the main job: the notch at the typical corner
 notch: circuits cosim layout venv
-	@echo "notch: two 280 ns transients of the whole receiver at tt, about half an hour of one core"
+	@echo "notch: 141 ns and 280 ns transients of the whole receiver at tt, about 17 minutes of one core"
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(CONFIG) notch --corner tt --out build/signoff/notch_main & pid=$$!; \
 	tools/follow_progress.sh $$pid build/signoff/notch_main notch; \

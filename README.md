@@ -113,7 +113,7 @@ with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout, the SK
 installs the pinned Python packages (NumPy, pytest, cocotb, Matplotlib) into a venv under `build/`
 itself, so HOME is never needed.
 
-The main job, the notch bench at the typical corner (two receiver transients, about 40 minutes of
+The main job, the notch bench at the typical corner (two receiver transients, about 17 minutes of
 one core with path 1 extracted):
 
     make notch
