@@ -1183,3 +1183,44 @@ follows the supply by 63.5 to 63.9 % and ``pg`` by 42 to 47 %, and the unit curr
 369 %/V (tt 338, ss_cold 369, ff_hot 299), against 40 to 54 %/V when one PMOS sat on ``vbp`` with
 a fixed drain. The earlier figures in "Bias generator" above came from that older bench.
 
+Sixteen samples
+~~~~~~~~~~~~~~~
+
+``make psrr-mismatch`` runs the psrr bench at ss_cold and ff_hot with samples 1 to 16 of the kit's
+mismatch (``doc/records/psrr_mismatch.txt``, on commit 9816865, path 1 extracted, the bench's
+one-run form with 80 ns of settling). Every sample holds the 40 dB row. The worst is 43.9 dB at
+ss_cold (sample 7), 2.1 dB under the 46 dB aimed at, and 54.7 dB at ff_hot (sample 3). The ss_cold
+samples spread from 43.9 to 52.3 dB around the 49.7 dB of the nominal run, because the systematic
+leak of the arrays' domain on I sets most of it. ``make psrr-split CORNER=ff_hot SAMPLE=3`` records
+the worst ff_hot sample before and after the fix (``doc/records/psrr_split.txt``).
+
+CI time
+~~~~~~~
+
+CI had to come under 300 CPU minutes, printed by ``.ci/run``. The receiver's transients cost about
+2.2 CPU seconds per simulated nanosecond at tt with KLU (the gain bench, 141 ns), 2.5 at ss_cold and
+2.8 at ff_hot (psrr runs of the sixteen-sample record), so the saving has to come from fewer
+nanoseconds. The changes, each checked against the figures it must not move:
+
+- KLU in every transient deck. The gain bench at tt read 42.592 dB, 14.32 dB of return loss and
+  36.375 mW (``signoff sim``, path 1 extracted), against 42.6 dB, 14.3 dB and 36.37 mW with Sparse
+  in the clean-clone CI of a85ea93.
+- Clocks as tanh-shaped sines through 50 Ω in place of pulse sources, to drop the pulses'
+  breakpoints. The gain run took 7,933 time points against 11,449, but 414 CPU seconds against 398,
+  because each point took more iterations. Not kept.
+- 40 ns of settling before the first window in place of 80 ns. At tt the gain over one IF period
+  from 20 to 80 ns moved by 0.002 dB. In the psrr runs of the sixteen-sample record the leak of the
+  worse channel read within 0.2 dB from a window at 40 ns against one at 80 ns at ss_cold, and the
+  small Q leak at ff_hot (62 dB) within 1 dB. Kept for ``gain``, the model's receiver run, ``psrr``
+  and the notch reference. The notch's code pair is still read over two periods from 80 ns, because
+  its residual settles more slowly.
+- ``psrr`` in one transient (see "CI time" above): 272 ns per corner and sample, against two runs
+  of 180 ns.
+- ``notch``: the in-phase reference over one IF period, 141 ns against 280 ns. At tt the depth read
+  31.694 dB against 31.695 dB with two periods (reference at 80 ns).
+- ``walk``: the first window at 82 ns in place of 300 ns, 663 ns a corner against 881 ns. At tt
+  the 2, 4 and 8-unit errors read 0.933, 1.971 and 3.809 % against 0.956, 1.979 and 3.822 %, and
+  at ff_hot 1.514, 2.800 and 5.274 % against 1.5, 2.8 and 5.3 % in the CI of a85ea93 (``signoff
+  sim``, path 1 extracted). A 30 ns settle after each strobe would save 90 ns more, but moved the
+  ss_cold errors by up to 0.3 points against 60 ns, so the strobes keep 60 ns.
+
