@@ -1192,7 +1192,11 @@ one-run form with 80 ns of settling). Every sample holds the 40 dB row. The wors
 ss_cold (sample 7), 2.1 dB under the 46 dB aimed at, and 54.7 dB at ff_hot (sample 3). The ss_cold
 samples spread from 43.9 to 52.3 dB around the 49.7 dB of the nominal run, because the systematic
 leak of the arrays' domain on I sets most of it. ``make psrr-split CORNER=ff_hot SAMPLE=3`` records
-the worst ff_hot sample before and after the fix (``doc/records/psrr_split.txt``).
+the worst ff_hot sample before and after the fix (``doc/records/psrr_split.txt``). There the whole
+supply leaks 0.288 and 0.262 V/V on I (53.7 and 54.7 dB), and the LO's gating (0.160 and 0.182 V/V)
+and the TIA (0.157 and 0.100 V/V) make most of it, so the fix changes little at ff_hot, where the
+phases have their overdrive. KLU stopped the tia domain's run of both at its first time point even
+with abstol at 10 pA, and that run was repeated with Sparse. The split bench now does so itself.
 
 CI time
 ~~~~~~~
