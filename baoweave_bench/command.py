@@ -7,6 +7,7 @@ two receiver transients runs two processes.
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -18,6 +19,8 @@ RECEIVER = "baoweave_rx.spice"
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 ROOT_FILE = re.compile(r'"\$ROOT/([^"]+)"')
 # XSPICE cuts the truncation-error tolerance to 1, which made the receiver decks 2.5 times slower
+KLU = re.compile(r"^option klu$", re.MULTILINE)
+KLU_STOP = re.compile(r"Timestep too small", re.IGNORECASE)
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
               "set ngbehavior=hsa", "set xtrtol=7")
 
@@ -87,17 +90,8 @@ def progress(folder, message):
         handle.write(f"{time.strftime('%H:%M:%S')}  {message}\n")
 
 
-def run_deck(folder, template, replace=None, receiver=None):
-    """Writes and runs one deck in folder; its log, for any figures that it echoes."""
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise MeasureError(f"{missing.args[0]} is not set") from None
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    name = Path(template).name
-    (folder / name).write_text(command_deck(template, header, netlist, folder, replace, receiver))
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+def run_ngspice(folder, name):
+    """One ngspice run of the deck name in folder; its exit code and log."""
     log = folder / (Path(name).stem + ".log")
     progress(folder, f"started {folder.name}/{name}")
     start = time.monotonic()
@@ -105,10 +99,36 @@ def run_deck(folder, template, replace=None, receiver=None):
         done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT)
     progress(folder, f"ended {folder.name}/{name} after {time.monotonic() - start:.0f} s")
-    text = log.read_text()
+    return done.returncode, log.read_text()
+
+
+def run_deck(folder, template, replace=None, receiver=None):
+    """Writes and runs one deck in folder; its log, for any figures that it echoes.
+
+    KLU now and then stops a receiver transient with "timestep too small" on an ESD diode or a
+    source branch where Sparse goes on, so such a run is repeated once with Sparse. The KLU log is
+    kept beside the deck, and the repeat is noted in progress.log and on stderr.
+    """
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing.args[0]} is not set") from None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = Path(template).name
+    deck = command_deck(template, header, netlist, folder, replace, receiver)
+    (folder / name).write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    code, text = run_ngspice(folder, name)
+    if KLU_STOP.search(text) and KLU.search(deck):
+        (folder / (Path(name).stem + ".klu.log")).write_text(text)
+        (folder / name).write_text(KLU.sub("option sparse", deck))
+        progress(folder, f"KLU stopped {folder.name}/{name}; repeated with Sparse")
+        print(f"note: KLU stopped {folder.name}/{name}; repeated with Sparse", file=sys.stderr)
+        code, text = run_ngspice(folder, name)
     errors = [line for line in text.splitlines()
               if line.lower().startswith("error") or "simulation(s) aborted" in line
               or re.search(r"Message: .*(failed to|cannot open)|unable to open", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed: {errors[0] if errors else done.returncode}")
+    if code != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed: {errors[0] if errors else code}")
     return text

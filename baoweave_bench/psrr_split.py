@@ -152,20 +152,6 @@ def split_figures(tables):
     return figures
 
 
-def run_split(folder, replace, receiver):
-    """One run of the split bench; a run that KLU stops with "timestep too small" is repeated with
-    Sparse, because the rewired supplies make KLU fail at the first time point on some domains.
-    Returns whether Sparse was needed."""
-    try:
-        run_deck(folder, DECK, replace, receiver)
-        return False
-    except MeasureError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    run_deck(folder, DECK, {**replace, "option klu": "option sparse"}, receiver)
-    return True
-
-
 def table_text(figures):
     """The leaks as a table, a row a run, for the record."""
     lines = [f"gain I {figures['gain_i_db']:.2f} dB, Q {figures['gain_q_db']:.2f} dB",
@@ -207,9 +193,11 @@ def measure():
     runs = domain_runs(domains)
     jobs = int(os.environ.get("PSRR_SPLIT_JOBS", len(runs)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = {name: pool.submit(run_split, folder / name, replace, receiver)
+        done = {name: pool.submit(run_deck, folder / name, DECK, replace, receiver)
                 for name, (replace, receiver) in runs.items()}
-        sparse = [name for name, future in done.items() if future.result()]
+        for future in done.values():
+            future.result()
+    sparse = [name for name in runs if (folder / name / "psrr_split.klu.log").exists()]
     tables = {name: read_table(folder / name / "psrr_split.dat") for name in runs}
     figures = split_figures(tables)
     note = f"runs repeated with Sparse after KLU stopped: {', '.join(sparse)}\n" if sparse else ""

@@ -155,27 +155,3 @@ def test_table_has_a_row_a_run_in_order():
     assert text.splitlines()[3].split()[1] == "0.1300"
     assert text.splitlines()[4].split()[1] == "0.0600"
 
-
-def test_a_run_that_klu_stops_is_repeated_with_sparse(monkeypatch, tmp_path):
-    calls, failures = [], [1]
-
-    def fake_run(folder, template, replace=None, receiver=None):
-        calls.append(dict(replace))
-        if failures:
-            failures.pop()
-            raise MeasureError("psrr_split.sp: ngspice failed: Error: Transient op failed, timestep too small")
-
-    monkeypatch.setattr(psrr_split, "run_deck", fake_run)
-    assert psrr_split.run_split(tmp_path, {"a": "b"}, {}) is True
-    assert calls == [{"a": "b"}, {"a": "b", "option klu": "option sparse"}]
-    calls.clear()
-    assert psrr_split.run_split(tmp_path, {}, {}) is False and len(calls) == 1
-
-
-def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
-    def fake_run(folder, template, replace=None, receiver=None):
-        raise MeasureError("psrr_split.sp: ngspice failed: unable to open the sequencer")
-
-    monkeypatch.setattr(psrr_split, "run_deck", fake_run)
-    with pytest.raises(MeasureError, match="unable to open"):
-        psrr_split.run_split(tmp_path, {}, {})
