@@ -19,6 +19,7 @@ RECEIVER = "baoweave_rx.spice"
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 ROOT_FILE = re.compile(r'"\$ROOT/([^"]+)"')
 # XSPICE cuts the truncation-error tolerance to 1, which made the receiver decks 2.5 times slower
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 KLU = re.compile(r"^option klu$", re.MULTILINE)
 KLU_STOP = re.compile(r"Timestep too small", re.IGNORECASE)
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -81,6 +82,22 @@ def command_deck(template, header, netlist, folder, replace=None, receiver=None)
     if receiver and not written:
         raise MeasureError(f"{Path(template).name} includes no {RECEIVER} to change")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
+
+
+def echoed(text, names):
+    """Figures that a deck echoed as 'name = number'."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the deck's output")
+    return values
 
 
 def progress(folder, message):

@@ -3,9 +3,10 @@
 import math
 import sys
 
-from .run import main, table
+from .command import BENCHES, echoed, run_deck
+from .run import main, run_folder
 from .stimulus import F_IF, F_LO, F_RF, SETTLE
-from .tone import column, lo_free_tone, phase_deg, tone, wrap_deg
+from .tone import column, lo_free_tone, phase_deg, read_table, tone, wrap_deg
 
 RF_PERIODS = 185
 # 92 RF periods are 91.0 LO periods, which keeps the LO's kickback at the pin out of the RF bin
@@ -70,7 +71,9 @@ def gain_figures(data):
 
 
 def measure():
-    return gain_figures(table("gain.dat"))
+    folder = run_folder()
+    text = run_deck(folder / "run", BENCHES / "gain.sp")
+    return gain_figures(read_table(folder / "run" / "gain.dat")) | echoed(text, ["power_mw"])
 
 
 if __name__ == "__main__":

@@ -5,9 +5,10 @@ import sys
 import numpy as np
 
 from .gain import differential
-from .run import main, table
+from .command import BENCHES, run_deck
+from .run import main, run_folder
 from .stimulus import F_IF, F_LO, SETTLE
-from .tone import MeasureError, column, lo_free_tone
+from .tone import MeasureError, column, lo_free_tone, read_table
 
 SEGMENTS = (1, 2, 4, 8)
 WINDOW = 1 / F_IF
@@ -90,7 +91,9 @@ def walk_figures(amplitudes):
 
 
 def measure():
-    amplitudes, settle = segment_amplitudes(table("walk.dat"))
+    folder = run_folder()
+    run_deck(folder / "run", BENCHES / "walk.sp")
+    amplitudes, settle = segment_amplitudes(read_table(folder / "run" / "walk.dat"))
     return walk_figures(amplitudes) | {"strobe_settle_ns": settle * 1e9}
 
 

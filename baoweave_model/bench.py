@@ -3,7 +3,7 @@
 import re
 import sys
 
-from baoweave_bench.command import BENCHES, run_deck
+from baoweave_bench.command import BENCHES, echoed, run_deck
 from baoweave_bench.gain import differential
 from baoweave_bench.run import main, run_folder
 from baoweave_bench.stimulus import F_IF, F_LO, F_RF, SETTLE
@@ -15,24 +15,7 @@ from .mixer import RF_PERIODS, ideal_conversion, path_norton
 from .tia import tia_figures
 
 DECKS = ("model_lnta.sp", "model_path.sp", "model_tia.sp", "lo_phases.sp", "model_gain.sp")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LO_PERIOD_PS = 1e12 / F_LO
-
-
-def echoed(text, names):
-    """Figures that a deck echoed as 'name = number'."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"no {', '.join(missing)} in the deck's output")
-    return values
 
 
 def lo_duty(text):

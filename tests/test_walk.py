@@ -55,6 +55,7 @@ def sequenced_run(amplitudes, order=(0, 1, 2, 3), strobes=4, spacing=None, step=
 
 
 def write_table(path, data):
+    path.parent.mkdir(exist_ok=True)
     rows = np.column_stack([data[name] for name in COLUMNS])
     with open(path, "w") as handle:
         handle.write(" ".join(COLUMNS) + "\n")
@@ -128,7 +129,8 @@ def test_flat_strobe_fails():
 
 def test_measure_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_table(tmp_path / "walk.dat", sequenced_run(CLOSE, step=0.2e-9))
+    monkeypatch.setattr(walk, "run_deck", lambda folder, template: folder.mkdir(exist_ok=True))
+    write_table(tmp_path / "run" / "walk.dat", sequenced_run(CLOSE, step=0.2e-9))
     assert main(walk.measure) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_8_pct"]) == pytest.approx(5.0, abs=0.05)
@@ -137,23 +139,26 @@ def test_measure_reads_the_run_folder(tmp_path, monkeypatch, capsys):
 
 def test_missing_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(walk, "run_deck", lambda folder, template: folder.mkdir(exist_ok=True))
     assert main(walk.measure) == 1
 
 
 def test_garbled_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_table(tmp_path / "walk.dat", sequenced_run(CLOSE, step=0.2e-9))
-    lines = (tmp_path / "walk.dat").read_text().splitlines()
+    monkeypatch.setattr(walk, "run_deck", lambda folder, template: folder.mkdir(exist_ok=True))
+    write_table(tmp_path / "run" / "walk.dat", sequenced_run(CLOSE, step=0.2e-9))
+    lines = (tmp_path / "run" / "walk.dat").read_text().splitlines()
     lines[500] = lines[500].replace("e-", "x-", 1)
-    (tmp_path / "walk.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run" / "walk.dat").write_text("\n".join(lines) + "\n")
     assert main(walk.measure) == 1
 
 
 def test_truncated_or_incomplete_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(walk, "run_deck", lambda folder, template: folder.mkdir(exist_ok=True))
     data = sequenced_run(CLOSE, step=0.2e-9)
     short = {name: values[data["time"] < data["time"][-1] - 50e-9] for name, values in data.items()}
-    write_table(tmp_path / "walk.dat", short)
+    write_table(tmp_path / "run" / "walk.dat", short)
     assert main(walk.measure) == 1
     del data[walk.PATH2_PARK[0]]
     with pytest.raises(MeasureError, match="no signal"):
