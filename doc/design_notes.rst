@@ -1168,9 +1168,16 @@ diode, and at 123 ns on the ``walk`` pin's source branch) and a bias comparison 
 clock's source branch. The same decks run through with Sparse. Each failing node was a source
 branch or junction that carries almost no current, where the default abstol of 1 pA asks more than
 KLU's round-off allows. The receiver stimulus sets abstol to 10 pA, and both failing split runs then
-ran through. No figure reads a current that small. Note that sign-off voids a run whose log
-reports an aborted analysis even when the deck repeats it, so a fallback to Sparse inside the deck
-does not help.
+ran through. No figure reads a current that small.
+
+That was not enough. With abstol at 10 pA KLU still stopped the split bench's tia domain at ff_hot
+(both runs of sample 3, at the first time point) and, in the first clean-clone CI of this work
+(commit ed9885d), the psrr run of ss_cold sample 2 at 170 ns, each on path 2's ESD diode. One run
+in about 45 psrr runs stopped so. Sign-off voids a deck bench's run whose log reports an aborted
+analysis even when the deck repeats it with Sparse, so the repeat lives in the command benches:
+``run_deck`` repeats a run that KLU stops with "timestep too small" once with Sparse, keeps the KLU
+log beside it and notes the repeat on stderr. ``gain`` and ``walk`` became command benches for it,
+like ``notch``, ``psrr`` and ``model``, so every receiver transient is covered.
 
 Bias bench
 ~~~~~~~~~~
