@@ -41,27 +41,28 @@ the curves that `make plots` draws.
 
 Path 1's slice array is simulated as extracted from its layout in every receiver bench, and path 2
 as its schematic with the loads of that extraction. The sequencer's RTL runs inside every receiver
-bench through d_cosim. The figures come from the clean-clone CI run of commit a85ea93 (`.ci/run`
-with an empty HOME on 8 cores, beside a crossed-corner sweep for its first 50 minutes). Its
-receiver sign-off ended `SIGNOFF FAIL` on one locked row, `supply_rejection_mismatch`, which this
-change regressed at ss_cold and which is now listed in `signoff/pending`, and on the listed
-notch-state match. The drawn array passed DRC, LVS, extraction and its step row, and all four
-planted faults were caught. The noise figure is an estimate from `.noise` with the mixer frozen in
-one phase.
+bench through d_cosim. The figures come from the clean-clone CI run of commit ed9885d (`.ci/run`
+with an empty HOME on 8 cores, 3,107 s and 318.0 CPU minutes). Its receiver sign-off ended
+`SIGNOFF FAIL`, because KLU stopped one of the eight mismatch runs of the supply rejection (ss_cold
+sample 2, at 170 ns) and that run gave no figure. The command benches now repeat such a run with
+Sparse, which that CI did not yet have, and no clean-clone CI of the repeat has been run. The
+notch-state match is listed in `signoff/pending` as before. The drawn array passed DRC, LVS,
+extraction and its step row, and all four planted faults were caught. The noise figure is an
+estimate from `.noise` with the mixer frozen in one phase.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | `notch_depth_typical` | ≥ 20 dB | 31.7 dB | tt |
-| `notch_depth` | ≥ 20 dB | 29.2 dB (ss_cold 35.5 dB) | ff_hot |
+| `notch_depth` | ≥ 20 dB | 29.2 dB (ss_cold 35.2 dB) | ff_hot |
 | `conversion_gain` | ≥ 26 dB | 35.3 dB | ss_cold |
-| `supply_rejection` | ≥ 40 dB | 49.4 dB | ss_cold |
-| `supply_rejection_mismatch` | ≥ 40 dB | 38.7 dB, missed | ss_cold, sample 4 of 4 |
+| `supply_rejection` | ≥ 40 dB | 49.6 dB | ss_cold |
+| `supply_rejection_mismatch` | ≥ 40 dB | 48.5 dB in CI (ss_cold, sample 4; sample 2 gave no figure); 43.9 dB over 16 samples (ss_cold, sample 7) | ss_cold |
 | `slice_walk_2` | ≤ 10 % | 1.5 % | ff_hot |
 | `slice_walk_4` | ≤ 10 % | 2.8 % | ff_hot |
 | `slice_walk_8` | ≤ 10 % | 5.3 % | ff_hot |
 | `noise_figure` (estimate) | ≤ 9 dB | 8.16 dB | ss_cold, 85 °C |
 | `power` | ≤ 40 mW | 36.4 mW | tt |
-| `model_gain_agreement` | ≤ 1 dB | 0.26 dB | tt |
+| `model_gain_agreement` | ≤ 1 dB | 0.25 dB | tt |
 | `in_notch_b1db` (stretch, model) | ≥ -25 dBm | -11.4 dBm | ss_cold |
 | `tia_stability` | ≤ 15 % | 8.2 % | ss_cold |
 | `lnta_stability` | ≤ 15 % | 0 % | all |
@@ -73,11 +74,11 @@ one phase.
 | `array_lnta_stability` (drawn array) | ≤ 15 % | 0 % | all |
 | `input_match` (own) | ≥ 10 dB | 11.5 dB | ff_hot |
 | `input_match_notch` (own) | ≥ 10 dB | 7.9 dB, missed (tt 11.5 dB) | ff_hot |
-| `quadrature_phase` (own) | ≤ 5° | 0.17° | ss_cold |
+| `quadrature_phase` (own) | ≤ 5° | 0.12° | ss_cold |
 | `quadrature_balance` (own) | ≤ 0.5 dB | 0.29 dB | tt |
 | `lo_nonoverlap`, `_supply` (own) | ≥ 0 ps | 9.9 ps at the switches' turn-on level | ff_hot, 1.98 V |
 | `lo_current` (own) | ≤ 4.5 mA | 4.41 mA | tt |
-| `power_margin` (own) | ≤ 37 mW | 36.37 mW | tt |
+| `power_margin` (own) | ≤ 37 mW | 36.38 mW | tt |
 | `lnta_current_low_supply` (own) | ≥ 90 % | 95.6 % | ss_cold, 85 °C |
 | `startup_low_supply` (own) | ≤ 1000 ns | 931 ns | ff_hot, 1.62 V |
 | `walk_summing_impedance`, `_supply` (own) | ≤ 40 Ω | 33.3 Ω | ff_hot, 1.62 V |
@@ -86,11 +87,15 @@ Rows marked "own" are the project's, beside the specification's locked rows. The
 241 and 65, which the minimax search over the fitted weights chose (`make weight-fit`,
 `doc/records/weight_fit.txt`); the fit predates the redrawn array. The slice-walk rows come from one
 sequenced run a corner, strobed like a tester. Everything that is missed is listed in
-`signoff/pending`, and the design notes record the causes and attempts. Power at every corner and
-both supply ends is in `doc/records/power.txt` (`make power-table` on 0397227: 36.4 mW at tt and
-1.8 V, 42.5 to 43.4 mW at 1.98 V). The crossed-corner sweep on 0397227 missed no row, with a worst
-noise estimate of 7.76 dB (`doc/records/crossed_corners.txt`). The notch with mismatch
-(`doc/records/notch_mismatch.txt`, on 69e8bc8) predates this change.
+`signoff/pending`, and the design notes record the causes and attempts. The supply rejection with
+16 fixed-seed samples at ss_cold and ff_hot is in `doc/records/psrr_mismatch.txt` (`make
+psrr-mismatch` on 9816865: every sample at 40 dB or more, the worst 43.9 dB at ss_cold against the
+46 dB aimed at), and each supply domain's leak in the failing sample before and after the fix in
+`doc/records/psrr_split.txt`. Power at every corner and both supply ends is in
+`doc/records/power.txt` (`make power-table` on 0397227: 36.4 mW at tt and 1.8 V, 42.5 to 43.4 mW at
+1.98 V). The crossed-corner sweep on 0397227 missed no row, with a worst noise estimate of 7.76 dB
+(`doc/records/crossed_corners.txt`). The notch with mismatch (`doc/records/notch_mismatch.txt`, on
+69e8bc8) predates the corrected mismatch of the TIA.
 
 ## The drawn slice array
 
