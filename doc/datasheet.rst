@@ -119,7 +119,7 @@ taken with a 925 MHz tone, so the IF is 10 MHz.
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of ``signoff run`` on commit a85ea93. In the
+All figures come from the clean-clone CI run of ``signoff run`` on commit ed9885d. In the
 receiver's benches path 1's slice array is the extracted layout and path 2 the schematic with the
 extraction's loads, marked "extracted" below, and the sequencer's RTL runs inside the receiver. The
 block benches of the TIA and the LO generator simulate schematics.
@@ -140,7 +140,7 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - 45° tone, notch pair against both paths in phase
      - 29.2
      - 31.7
-     - 35.5
+     - 35.2
      - ≥ 20
      - extracted
    * - Conversion gain (dB)
@@ -152,36 +152,37 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - extracted
    * - Supply rejection at 10 MHz (dB)
      - differential, referred to the conversion gain
-     - 49.4
-     - 62.5
-     - 62.5
+     - 49.6
+     - 60.8
+     - 61.5
      - ≥ 40
      - extracted
    * - Supply rejection with mismatch (dB)
-     - 4 fixed-seed samples each at ss_cold and ff_hot
-     - 38.7
+     - 4 fixed-seed samples each at ss_cold and ff_hot (ss_cold sample 2 gave no figure); over
+       16 samples each (``doc/records/psrr_mismatch.txt``) the worst is 43.9
+     - 48.5
      - 
-     - 63.2
+     - 63.3
      - ≥ 40
      - extracted
    * - Slice-walk error, 2-unit segment (%)
      - against twice the 1-unit segment
      - 0.0
-     - 1.0
+     - 0.9
      - 1.5
      - ≤ 10
      - extracted
    * - Slice-walk error, 4-unit segment (%)
      - against four times the 1-unit segment
-     - 0.4
-     - 2.0
+     - 0.1
+     - 1.9
      - 2.8
      - ≤ 10
      - extracted
    * - Slice-walk error, 8-unit segment (%)
      - against eight times the 1-unit segment
-     - 1.2
-     - 3.8
+     - 0.7
+     - 3.7
      - 5.3
      - ≤ 10
      - extracted
@@ -243,9 +244,9 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - extracted
    * - Quadrature phase error (°)
      - Q against I at the corner code
-     - 0.06
-     - 0.06
-     - 0.17
+     - 0.09
+     - 0.09
+     - 0.12
      - ≤ 5
      - extracted
    * - Quadrature gain error (dB)
@@ -292,9 +293,9 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - model
    * - Model against transistors, conversion gain (dB)
      - both paths in phase, top TIA setting
-     - 0.11
-     - 0.26
-     - 0.26
+     - 0.09
+     - 0.25
+     - 0.25
      - ≤ 1
      - model
 
@@ -329,14 +330,17 @@ referred through the mixer's conversion of √2/π), because ngspice has no peri
 The model's noise equation (``baoweave_model.noise``) combines the two sides. Its
 worst case is ss_cold at 85 °C, and the typical column gives tt at both temperature ends.
 
-Two rows are not met. With mismatch, two of the four fixed-seed samples at ss_cold give 39.3 and
-38.7 dB of supply rejection against 40 dB (49.4 dB without mismatch), because the LNTA's PMOS now
-sit on the supply without a header and their gates follow the input rather than the supply at
-10 MHz; the design notes give the cause. Under the notch codes the input return loss is 7.9 dB at ff_hot against
-10 dB (11.5 dB at tt and 13.7 dB at ss_cold), up from 6.2 dB before the split-gate LNTA. The notch
-codes quieten the summing nodes, which lowers the LNTA's mixer-side load and raises its input
-impedance. With both paths in phase the return loss now holds 10 dB at every corner. The design
-notes record the attempts, and both rows stand open in the sign-off.
+One row is not met. Under the notch codes the input return loss is 7.9 dB at ff_hot against
+10 dB (11.5 dB at tt and 13.7 dB at ss_cold). The notch codes quieten the summing nodes, which
+lowers the LNTA's mixer-side load and raises its input impedance. With both paths in phase the
+return loss holds 10 dB at every corner. The design notes record the attempts, and the row stands
+open in the sign-off.
+
+Supply rejection with mismatch holds 40 dB in every one of 16 fixed-seed samples at ss_cold and at
+ff_hot (worst 43.9 dB at ss_cold, 54.7 dB at ff_hot). The run of ss_cold sample 2 in the CI above
+stopped under KLU and gave no figure (46.2 dB in the 16-sample record). The receiver benches now
+repeat such a run with Sparse. The remaining leak at ss_cold comes from both arrays' supply, which
+the LO's I phases turn differential (see the design notes, "Supply rejection with mismatch").
 
 The model predicts the conversion gain from block runs at each corner (the paths as Norton sources
 at the summing nodes, the TIA's input impedance and transimpedance) and is compared with a receiver
