@@ -1235,3 +1235,65 @@ nanoseconds. The changes, each checked against the figures it must not move:
   sim``, path 1 extracted). A 30 ns settle after each strobe would save 90 ns more, but moved the
   ss_cold errors by up to 0.3 points against 60 ns, so the strobes keep 60 ns.
 
+The clean-clone CI of commit ed9885d (empty HOME, 8 cores, with a few block and walk runs of this
+work beside it for part of the time) took 3,107 s and 318.0 CPU minutes, 312.6 of them in ngspice,
+against 663.8 on a85ea93. That is still over the 300 aimed at, and ``ci:cpu_minutes`` stays in
+``signoff/pending`` with this figure. ``.ci/run`` prints the table below itself.
+
+.. list-table:: ngspice CPU minutes by bench in the clean-clone CI of ed9885d, path 1 extracted
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_cold, 4 samples
+     - ff_hot
+     - ff_hot, 4 samples
+     - Total
+   * - ``psrr``
+     - 7.9
+     - 7.8
+     - 31.1
+     - 9.4
+     - 40.5
+     - 96.6
+   * - ``walk``
+     - 23.5
+     - 23.0
+     -
+     - 25.3
+     -
+     - 71.8
+   * - ``model``
+     - 18.8
+     - 19.1
+     -
+     - 19.6
+     -
+     - 57.5
+   * - ``notch``
+     - 12.8
+     - 12.7
+     -
+     - 14.0
+     -
+     - 39.6
+   * - ``gain``
+     - 4.0
+     - 3.9
+     -
+     - 4.4
+     -
+     - 12.3
+   * - block benches, noise, start-up, faults and the drawn array
+     -
+     -
+     -
+     -
+     -
+     - 34.8
+
+The model bench is now the third largest, because its two path runs and its receiver run repeat
+what ``gain`` runs, and the walk run still spends 82 ns before its first window and 60 ns after
+each strobe. Those are the next savings to look at.
+
