@@ -751,8 +751,9 @@ shaped the benches.
 
 - Icarus runs once in an ngspice process. From the second analysis on, ngspice reports
   mismatched port counts and every sequencer output stays low. ``notch``, which needs two receiver
-  transients, is therefore a command bench that runs its deck twice, in two processes. ``psrr``
-  takes its ripple and its wanted tone from one transient (see CI time).
+  transients, therefore runs its deck twice, in two processes. ``psrr`` takes its ripple and its
+  wanted tone from one transient (see CI time). Every receiver bench is now a command bench, so
+  that a run that KLU stops can be repeated with Sparse (see "KLU" below).
 - d_cosim drives nothing at an operating point, so every operating point sees all codes at 0 and
   ``walk`` low. The noise deck's pins are all 0, and ``noise.py`` refuses a deck whose pins are
   not. With the TIA fed through the sequencer, the walk run's doubled TIA current only started
