@@ -13,8 +13,9 @@ Baoweave notch depth, 45 degree tone, the model's code pair against both paths a
 
 * run length
 * The in-phase reference is measured over one IF period after 40 ns of settling, and runs half an
-* LO period past it for the LO-period average. Its amplitude holds there to 0.002 dB at tt, while
-* the notch residual still settles, so the code pair runs two periods from 80 ns.
+* LO period past it for the LO-period average. Its amplitude holds there to 0.015 dB of two
+* periods at every corner, while the notch residual still settles, so the code pair runs two
+* periods from 80 ns.
 .csparam stop_time={notch > 0.5 ? 280n : 141n}
 
 .control

@@ -536,7 +536,8 @@ aim is 300 CPU minutes. The receiver's benches were measured at tt with ``/usr/b
   against 28.9 dB in the second), so the depth read 0.39 dB low. Not kept.
 - ``walk`` with the first window at 81 ns, once the TIA's doubled current is in the operating
   point (below): the bias lines still settle after the LO starts, and the 2, 4 and 8-unit errors
-  read 0.5 to 0.8 points higher. Not kept; the first window stays at 300 ns.
+  read 0.5 to 0.8 points higher. Not kept then. That run was on the LNTA with its shared header;
+  on the split-gate LNTA the first window opens at 82 ns (see "Supply rejection with mismatch").
 - ``psrr`` with the ripple and the wanted tone in one run, the wanted tone at a 20 MHz IF: the gain
   is 0.9 dB lower at 20 MHz, and the rejection read 57.8 / 65.3 dB against 61.5 / 64.0 dB. Not
   kept.
@@ -760,7 +761,7 @@ shaped the benches.
   after the operating point and took about 300 ns to settle. The buffer from the pin puts the
   doubled current in the operating point, but the bias lines still settle for a few hundred
   nanoseconds after the LO starts, and a first window at 81 ns read the walk errors 0.5 to 0.8
-  points higher, so the first window still opens at 300 ns.
+  points higher on the LNTA of that time. The first window now opens at 82 ns.
 - XSPICE lowers the truncation-error tolerance from 7 to 1, which made every receiver deck about
   2.5 times slower. ``set xtrtol=7`` restores the old step control. The gain at tt then read
   43.42 dB against 43.43 dB before the sequencer (``signoff sim`` of ``gain`` on the working tree
@@ -1229,12 +1230,19 @@ nanoseconds. The changes, each checked against the figures it must not move:
 - ``psrr`` in one transient (see "CI time" above): 272 ns per corner and sample, against two runs
   of 180 ns.
 - ``notch``: the in-phase reference over one IF period, 141 ns against 280 ns. At tt the depth read
-  31.694 dB against 31.695 dB with two periods (reference at 80 ns).
-- ``walk``: the first window at 82 ns in place of 300 ns, 663 ns a corner against 881 ns. At tt
-  the 2, 4 and 8-unit errors read 0.933, 1.971 and 3.809 % against 0.956, 1.979 and 3.822 %, and
-  at ff_hot 1.514, 2.800 and 5.274 % against 1.5, 2.8 and 5.3 % in the CI of a85ea93 (``signoff
-  sim``, path 1 extracted). A 30 ns settle after each strobe would save 90 ns more, but moved the
-  ss_cold errors by up to 0.3 points against 60 ns, so the strobes keep 60 ns.
+  31.694 dB against 31.695 dB with two periods (a one-period reference from 80 ns). Against its
+  two-period amplitude the one-period reference from 40 ns reads -0.0007 / +0.0010 dB (I / Q) at
+  tt, +0.0054 / +0.0142 dB at ss_cold and +0.0003 / +0.0002 dB at ff_hot (280 ns reference decks).
+- ``walk``: the first window at 82 ns in place of 300 ns, 663 ns a corner against 881 ns. In
+  the park node and the parked segment lines, which start 30 to 35 mV off after the operating
+  point, settle with about 15 ns, and the LNTA and TIA lines hardly move. With 60 ns after each
+  strobe the 2, 4 and 8-unit errors read 0.189, 0.358 and 0.831 % at ss_cold against 0.023, 0.273
+  and 0.948 % with the 881 ns run, and 1.514, 2.800 and 5.274 % at ff_hot against 1.5, 2.8 and
+  5.3 % in the CI of a85ea93 (``signoff sim``, path 1 extracted). The segment amplitude at ss_cold
+  wanders by about 0.2 % from window to window, which covers those moves. The CI of ed9885d read
+  0.89, 1.89 and 3.73 % at tt, against 0.956, 1.979 and 3.822 % for the 881 ns run there. A 30 ns
+  settle after each strobe would save 90 ns more, but at ss_cold a segment's step is still
+  settling then, and the errors moved by 0.47, 0.33 and 0.26 points, so the strobes keep 60 ns.
 
 The clean-clone CI of commit ed9885d (empty HOME, 8 cores, with a few block and walk runs of this
 work beside it for part of the time) took 3,107 s and 318.0 CPU minutes, 312.6 of them in ngspice,
