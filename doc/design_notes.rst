@@ -1234,8 +1234,8 @@ nanoseconds. The changes, each checked against the figures it must not move:
   two-period amplitude the one-period reference from 40 ns reads -0.0007 / +0.0010 dB (I / Q) at
   tt, +0.0054 / +0.0142 dB at ss_cold and +0.0003 / +0.0002 dB at ff_hot (280 ns reference decks).
 - ``walk``: the first window at 82 ns in place of 300 ns, 663 ns a corner against 881 ns. In
-  the park node and the parked segment lines, which start 30 to 35 mV off after the operating
-  point, settle with about 15 ns, and the LNTA and TIA lines hardly move. With 60 ns after each
+  that time the park node and the parked segment lines, which start 30 to 35 mV off after the
+  operating point, settle with about 15 ns, and the LNTA and TIA lines hardly move. With 60 ns after each
   strobe the 2, 4 and 8-unit errors read 0.189, 0.358 and 0.831 % at ss_cold against 0.023, 0.273
   and 0.948 % with the 881 ns run, and 1.514, 2.800 and 5.274 % at ff_hot against 1.5, 2.8 and
   5.3 % in the CI of a85ea93 (``signoff sim``, path 1 extracted). The segment amplitude at ss_cold
