@@ -18,10 +18,10 @@ BENCHES = ROOT / "benches"
 RECEIVER = "baoweave_rx.spice"
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 ROOT_FILE = re.compile(r'"\$ROOT/([^"]+)"')
-# XSPICE cuts the truncation-error tolerance to 1, which made the receiver decks 2.5 times slower
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 KLU = re.compile(r"^option klu$", re.MULTILINE)
 KLU_STOP = re.compile(r"Timestep too small", re.IGNORECASE)
+# XSPICE cuts the truncation-error tolerance to 1, which made the receiver decks 2.5 times slower
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
               "set ngbehavior=hsa", "set xtrtol=7")
 

@@ -1,13 +1,12 @@
 """Model bench: block runs at one corner, the predicted conversion gain against the receiver's."""
 
-import re
 import sys
 
 from baoweave_bench.command import BENCHES, echoed, run_deck
 from baoweave_bench.gain import differential
 from baoweave_bench.run import main, run_folder
 from baoweave_bench.stimulus import F_IF, F_LO, F_RF, SETTLE
-from baoweave_bench.tone import MeasureError, column, lo_free_tone, read_table, tone
+from baoweave_bench.tone import column, lo_free_tone, read_table, tone
 
 from .gain import conversion_gain, gain_db, summing_share
 from .lnta import sweep_figures

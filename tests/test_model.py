@@ -6,7 +6,8 @@ import pytest
 
 from baoweave_bench.tone import MeasureError
 from baoweave_bench.command import command_deck
-from baoweave_model.bench import echoed, lo_duty, receiver_gain
+from baoweave_bench.command import echoed
+from baoweave_model.bench import lo_duty, receiver_gain
 from baoweave_model.gain import conversion_gain, summing_share
 from baoweave_model.lnta import (F_BLOCKER, F_PROBE, available_dbm, b1db_dbm, desensitisation,
                                  lnta_figures, norton)
