@@ -225,7 +225,7 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - ff_hot only
      - 
      - 
-     - 
+     - 931
      - ≤ 1000
      - extracted
    * - Input return loss, in phase (dB)
