@@ -215,14 +215,17 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - ≥ 90 (own)
      - extracted
    * - Start-up (ns)
-     - bias, LNTA and TIA settled after a supply ramp, clocks held
+     - bias lines (LNTA and TIA headers, both arrays' pg, park), LNTA input, I summing node and
+       two outputs each within 10 mV of its final value, timed from the end of a 200 ns supply
+       ramp, clocks held
      - 679
      - 724
      - 900
      - ≤ 1000
      - extracted
    * - Start-up at 1.62 V (ns)
-     - ff_hot only
+     - ff_hot only, 200 ns ramp to 1.62 V, the same nodes each within 10 mV of its final value,
+       timed from the end of the ramp, clocks held
      - 
      - 
      - 931
