@@ -215,9 +215,9 @@ Typical is the tt corner, and min and max are taken over the three corners.
      - ≥ 90 (own)
      - extracted
    * - Start-up (ns)
-     - bias lines (LNTA and TIA headers, both arrays' pg, park), LNTA input, I summing node and
-       two outputs each within 10 mV of its final value, timed from the end of a 200 ns supply
-       ramp, clocks held
+     - bias lines (LNTA PMOS line, TIA header line, both arrays' pg, park), LNTA input, I+
+       summing node, out_ip and out_qn each within 10 mV of its final value, timed from the end of
+       a 200 ns supply ramp, clocks held
      - 679
      - 724
      - 900
