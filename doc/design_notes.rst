@@ -1306,3 +1306,11 @@ The model bench is now the third largest, because its two path runs and its rece
 what ``gain`` runs, and the walk run still spends 82 ns before its first window and 60 ns after
 each strobe. Those are the next savings to look at.
 
+The clean-clone CI of commit 670dd39 has the circuits and decks of ed9885d, with ``gain`` and
+``walk`` running their decks as command benches. It took 3,487 s and 428.0 CPU minutes, 421.1 of
+them in ngspice, with no other simulation beside it. Every receiver bench took more CPU than on
+ed9885d (``gain`` 18.9 minutes against 12.3, ``walk`` 85.1 against 71.8, ``notch`` 53.1 against
+39.6, ``psrr`` 146.2 against 96.6). KLU again stopped the psrr run of ss_cold sample 2, after 6.9
+CPU minutes, and its repeat with Sparse gave the figure, so each CI now pays for both runs of that
+sample. Why the other benches grew was not looked into, and the CPU row stays open with its best
+figure, 318.0 minutes.

@@ -45,8 +45,9 @@ bench through d_cosim. The figures come from the clean-clone CI run of commit ed
 with an empty HOME on 8 cores, 3,107 s and 318.0 CPU minutes). Its receiver sign-off ended
 `SIGNOFF FAIL`, because KLU stopped one of the eight mismatch runs of the supply rejection (ss_cold
 sample 2, at 170 ns) and that run gave no figure. The command benches now repeat such a run with
-Sparse, which that CI did not yet have, and no clean-clone CI of the repeat has been run. The
-notch-state match is listed in `signoff/pending` as before. The drawn array passed DRC, LVS,
+Sparse. In the clean-clone CI of 670dd39 (3,487 s, 428.0 CPU minutes) KLU stopped the same run,
+its repeat gave that sample its figure, and the receiver ended `SIGNOFF OPEN` with only the
+notch-state match missed, which is listed in `signoff/pending`. The drawn array passed DRC, LVS,
 extraction and its step row, and all four planted faults were caught. The noise figure is an
 estimate from `.noise` with the mixer frozen in one phase.
 
