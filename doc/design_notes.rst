@@ -1312,5 +1312,7 @@ them in ngspice, with no other simulation beside it. Every receiver bench took m
 ed9885d (``gain`` 18.9 minutes against 12.3, ``walk`` 85.1 against 71.8, ``notch`` 53.1 against
 39.6, ``psrr`` 146.2 against 96.6). KLU again stopped the psrr run of ss_cold sample 2, after 6.9
 CPU minutes, and its repeat with Sparse gave the figure, so each CI now pays for both runs of that
-sample. Why the other benches grew was not looked into, and the CPU row stays open with its best
-figure, 318.0 minutes.
+sample. The same two tt notch runs took 635 s in ``make notch`` of 3ca51fc on a fresh clone,
+alone on the machine, and the whole make, build included, 11.1 CPU minutes, against 16.8 for the
+two runs in that CI. So part of the growth comes with the load of eight runs at once.
+The rest was not looked into, and the CPU row stays open with its best figure, 318.0 minutes.
