@@ -663,6 +663,12 @@ receiver's top supply. Run with ``signoff sim`` on the working tree before commi
 of setup slack at the slow corner, 0.33 ns of hold slack at the fast corner and no detailed-route
 violation, in about 100 s on two cores.
 
+A clean-clone CI with an empty HOME left ``.local/state/yosys/history`` and ``.klayout`` there.
+Both come from the flow, because Yosys and KLayout keep their state under HOME unless told
+otherwise, and the script run alone with an empty HOME made both. It now points
+``XDG_STATE_HOME`` and ``KLAYOUT_HOME`` into its run folder, and run alone again it left HOME
+empty.
+
 Planted faults
 --------------
 

@@ -19,6 +19,9 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 log=$work/flow.log
 
+# Yosys keeps its history and KLayout its macro folders under HOME unless told otherwise
+export XDG_STATE_HOME=$work/state KLAYOUT_HOME=$work/klayout
+
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
